@@ -1,0 +1,51 @@
+conversion of the whole circuit from enable, four conversions at each full-scale input
+.include ../spice/topvcoq.spice
+.include logic.inc
+
+* en rises en_lead before the clock edge at 200 ns
+.param en_lead=50n
+.param vin_first=0.125
+.param t_change=1700n
+
+* supply, bias and clock
+vdd vdd 0 {vdd}
+vbench bench 0 3.3
+iibias bench ibias 10u
+ribias ibias 0 100meg
+vclk clk 0 pulse 0 {vdd} 200n 100p 100p 100n 200n
+ven en 0 pwl 0 0 {200n-en_lead} 0 {200n-en_lead+100p} {vdd}
+vmode1 mode1 0 0
+vmode0 mode0 0 0
+
+* input steps at a falling clock edge, between a sample and the next track
+vdiff diff 0 pwl 0 {vin_first} {t_change} {vin_first} {t_change+100p} {-vin_first}
+vcm cm 0 1.1
+einp inp_src cm diff 0 0.5
+einn cm inn_src diff 0 0.5
+vrefp refp_src 0 1.1625
+vrefn refn_src 0 1.0375
+rinp inp_src inp 200
+rinn inn_src inn 200
+rrefp refp_src refp 200
+rrefn refn_src refn 200
+
+xdut inp inn refp refn ibias en take_in take_zero take_ref
++ ph_p1 ph_p2 ph_p3 ph_n1 ph_n2 ph_n3 ph_t1 ph_t2 ph_t3 vdd 0 topvcoq
+
+.control
+save vdd i(vdd) diff
+tran 1n 2650n
+meas tran supply_a avg i(vdd) from=1000n to=2600n
+meas tran supply_v avg v(vdd) from=1000n to=2600n
+let analog_mw = -supply_a*supply_v*1000
+print analog_mw
+set wr_singlescale
+set wr_vecnames
+linearize diff
+wrdata input.txt diff
+eprvcd d_en d_clk d_mode1 d_mode0 d_p1 d_p2 d_p3 d_n1 d_n2 d_n3 d_t1 d_t2 d_t3
++ d_take_in d_take_zero d_take_ref d_valid
++ d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
++ d_m9 d_m8 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 > frames.vcd
+.endc
+.end
