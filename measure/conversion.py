@@ -26,6 +26,9 @@ def main():
         return "positive" if level > 0 else "negative"
 
     sides = group([c for c in conversions(waves) if side(c) != "other"], side)
+    for needed in ("positive", "negative"):
+        if needed not in sides:
+            raise SystemExit(f"no conversions at the {needed} full-scale input")
     positive = [c.dout for c in sides["positive"]]
     negative = [c.dout for c in sides["negative"]]
     report("count_span", count_span(positive, negative))

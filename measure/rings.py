@@ -44,6 +44,8 @@ def oscillation_start(rising, tolerance=0.1, final_periods=8):
     The final period is the median of the last final_periods periods.
     """
     rising = np.asarray(rising, dtype=np.float64)
+    if not np.all(np.isfinite(rising)):
+        raise ValueError("an edge time is not a finite number")
     if len(rising) < final_periods + 2:
         raise ValueError(f"{len(rising)} rising edges, at least {final_periods + 2} needed to find a steady period")
     periods = np.diff(rising)
@@ -53,3 +55,27 @@ def oscillation_start(rising, tolerance=0.1, final_periods=8):
     outside = np.flatnonzero(np.abs(periods - final) > tolerance * final)
     first = 0 if len(outside) == 0 else outside[-1] + 1
     return float(rising[first])
+
+
+def instantaneous_frequency(phase_signals, time):
+    """A ring's frequency at one instant, from its edges on both sides of it.
+
+    The cycle count of each of the six edge kinds is an Akima curve through its
+    edges; its slope at the instant is averaged over the six kinds. Akima is local,
+    so a step in frequency does not ring through the neighbouring cycles as a
+    global spline does.
+    """
+    from scipy.interpolate import Akima1DInterpolator
+
+    if len(phase_signals) != 3:
+        raise ValueError(f"a ring has three phases, {len(phase_signals)} given")
+    slopes = []
+    for signal in phase_signals:
+        for rising in (True, False):
+            times = edges(signal, rising)
+            before = np.count_nonzero(times < time)
+            if before < 3 or len(times) - before < 3:
+                raise ValueError(f"{signal.name}: fewer than three edges on each side of {time:.6g} s")
+            curve = Akima1DInterpolator(times, np.arange(len(times), dtype=np.float64))
+            slopes.append(float(curve(time, 1)))
+    return float(np.mean(slopes))

@@ -1,0 +1,59 @@
+# topvcoq: build, tests, benches and sign-off
+PYTHON ?= python3
+CONFIG := signoff/topvcoq.toml
+CORNER ?= tt
+BENCHES := conversion code linearity settling noise startup track intersymbol ring_block bias_block
+CORNERS := tt,ss_1v62_m40,ss_1v98_85,ff_1v62_m40,ff_1v98_85
+VVP := build/logic/topvcoq_logic.vvp
+
+.PHONY: setup logic test signoff lock $(BENCHES) sweep-ring sweep-track sweep-mismatch sweep-enable plots cpu-times clean
+
+setup: logic
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+logic: $(VVP)
+
+$(VVP): $(wildcard rtl/*.sv)
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $^
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# the whole sign-off, every configuration in signoff/
+signoff: setup
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+lock:
+	signoff lock
+
+# one bench at one corner while designing: make code CORNER=ss_1v62_m40
+$(BENCHES): setup
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# sweeps that CI does not run; their results are recorded in doc/sweeps.rst
+sweep-ring: setup
+	signoff sim $(CONFIG) ring_block --corner $(CORNERS)
+
+sweep-track: setup
+	signoff sim $(CONFIG) track --corner ss_1v62_m40 --at vdd=1.62,1.68,1.74,1.80,1.86,1.92,1.98
+
+sweep-mismatch: setup
+	signoff sim $(CONFIG) code --corner tt --samples 30
+
+sweep-enable: setup
+	signoff sim $(CONFIG) conversion --corner $(CORNERS) --at en_lead=1e-9,25e-9,100e-9,175e-9
+
+# plots of the main curves from the last runs of linearity, settling and startup at tt
+plots:
+	$(PYTHON) -m measure.plots build/signoff doc/images
+
+# cpu time of each bench at one corner, written to doc/cpu_times.rst
+cpu-times: setup
+	$(PYTHON) tools/cpu_times.py $(CONFIG) $(CORNER) doc/cpu_times.rst
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+calibrated code of the whole circuit: zero mode, reference mode, +62.5 mV and -62.5 mV
+.include ../spice/topvcoq.spice
+.include logic.inc
+
+* mode and input change only at falling clock edges; a mode takes effect one frame later
+* zero mode until 1900 ns (samples up to 2200), reference mode until 2700 ns (samples up to 3000),
+* then normal mode at +62.5 mV (samples 3000 to 3600) and -62.5 mV (samples 3800 to 4400)
+.param en_lead=50n
+
+vdd vdd 0 {vdd}
+vbench bench 0 3.3
+iibias bench ibias 10u
+ribias ibias 0 100meg
+vclk clk 0 pulse 0 {vdd} 200n 100p 100p 100n 200n
+ven en 0 pwl 0 0 {200n-en_lead} 0 {200n-en_lead+100p} {vdd}
+vmode1 mode1 0 pwl 0 0 1900n 0 1900.1n {vdd} 2700n {vdd} 2700.1n 0
+vmode0 mode0 0 pwl 0 {vdd} 1900n {vdd} 1900.1n 0
+
+* the zero mode sees +62.5 mV on the pins, which it must ignore
+vdiff diff 0 pwl 0 0.0625 3700n 0.0625 3700.1n -0.0625
+vcm cm 0 1.1
+einp inp_src cm diff 0 0.5
+einn cm inn_src diff 0 0.5
+vrefp refp_src 0 1.1625
+vrefn refn_src 0 1.0375
+rinp inp_src inp 200
+rinn inn_src inn 200
+rrefp refp_src refp 200
+rrefn refn_src refn 200
+
+xdut inp inn refp refn ibias en take_in take_zero take_ref
++ ph_p1 ph_p2 ph_p3 ph_n1 ph_n2 ph_n3 ph_t1 ph_t2 ph_t3 vdd 0 topvcoq
+
+.control
+save diff
+tran 1n 4650n
+eprvcd d_en d_clk d_mode1 d_mode0 d_p1 d_p2 d_p3 d_n1 d_n2 d_n3 d_t1 d_t2 d_t3
++ d_take_in d_take_zero d_take_ref d_valid
++ d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
++ d_m9 d_m8 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 > frames.vcd
+set wr_singlescale
+set wr_vecnames
+linearize diff
+wrdata input.txt diff
+.endc
+.end

@@ -1,0 +1,85 @@
+linearity of the differential frequency at 17 dc inputs, sampler in track, core and buffers
+.include ../spice/bias.spice
+.include ../spice/sampler.spice
+.include ../spice/vco_core.spice
+.include ../spice/phase_buffer.spice
+
+* 17 levels from -125 mV to +125 mV, 150 ns each after a 300 ns start
+.param t_first=300n
+.param t_level=150n
+.param step=15.625m
+
+vdd vdd 0 {vdd}
+vbench bench 0 3.3
+iibias bench ibias 10u
+ribias ibias 0 100meg
+ven en 0 pwl 0 0 20n 0 20.1n {vdd}
+
+vdiff diff 0 pwl 0 -0.125
++ {t_first+0*t_level} {-0.125+0*step} {t_first+0*t_level+100p} {-0.125+1*step}
++ {t_first+1*t_level} {-0.125+1*step} {t_first+1*t_level+100p} {-0.125+2*step}
++ {t_first+2*t_level} {-0.125+2*step} {t_first+2*t_level+100p} {-0.125+3*step}
++ {t_first+3*t_level} {-0.125+3*step} {t_first+3*t_level+100p} {-0.125+4*step}
++ {t_first+4*t_level} {-0.125+4*step} {t_first+4*t_level+100p} {-0.125+5*step}
++ {t_first+5*t_level} {-0.125+5*step} {t_first+5*t_level+100p} {-0.125+6*step}
++ {t_first+6*t_level} {-0.125+6*step} {t_first+6*t_level+100p} {-0.125+7*step}
++ {t_first+7*t_level} {-0.125+7*step} {t_first+7*t_level+100p} {-0.125+8*step}
++ {t_first+8*t_level} {-0.125+8*step} {t_first+8*t_level+100p} {-0.125+9*step}
++ {t_first+9*t_level} {-0.125+9*step} {t_first+9*t_level+100p} {-0.125+10*step}
++ {t_first+10*t_level} {-0.125+10*step} {t_first+10*t_level+100p} {-0.125+11*step}
++ {t_first+11*t_level} {-0.125+11*step} {t_first+11*t_level+100p} {-0.125+12*step}
++ {t_first+12*t_level} {-0.125+12*step} {t_first+12*t_level+100p} {-0.125+13*step}
++ {t_first+13*t_level} {-0.125+13*step} {t_first+13*t_level+100p} {-0.125+14*step}
++ {t_first+14*t_level} {-0.125+14*step} {t_first+14*t_level+100p} {-0.125+15*step}
++ {t_first+15*t_level} {-0.125+15*step} {t_first+15*t_level+100p} {-0.125+16*step}
+vcm cm 0 1.1
+einp inp_src cm diff 0 0.5
+einn cm inn_src diff 0 0.5
+vref refs 0 1.1
+rinp inp_src inp 200
+rinn inn_src inn 200
+rrefp refs refp 200
+rrefn refs refn 200
+vtake_in take_in 0 {vdd}
+vtake_zero take_zero 0 0
+vtake_ref take_ref 0 0
+
+xbias ibias en nbias pbias pcasc timer_feed vdd 0 bias
+rtimer timer_feed 0 40k
+xsampler inp inn refp refn hold_p hold_n take_in take_zero take_ref vdd 0 sampler
+xcore hold_p hold_n nbias pbias pcasc en p1 p2 p3 n1 n2 n3 rail_p rail_n vdd 0 vco_core
+xbuf_p1 p1 ph_p1 rail_p vdd 0 phase_buffer
+xbuf_p2 p2 ph_p2 rail_p vdd 0 phase_buffer
+xbuf_p3 p3 ph_p3 rail_p vdd 0 phase_buffer
+xbuf_n1 n1 ph_n1 rail_n vdd 0 phase_buffer
+xbuf_n2 n2 ph_n2 rail_n vdd 0 phase_buffer
+xbuf_n3 n3 ph_n3 rail_n vdd 0 phase_buffer
+cpin_p1 ph_p1 0 45f
+cpin_p2 ph_p2 0 45f
+cpin_p3 ph_p3 0 45f
+cpin_n1 ph_n1 0 45f
+cpin_n2 ph_n2 0 45f
+cpin_n3 ph_n3 0 45f
+
+.model edge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+aedge [ph_p1 ph_p2 ph_p3 ph_n1 ph_n2 ph_n3] [d_p1 d_p2 d_p3 d_n1 d_n2 d_n3] edge
+
+.control
+save diff xcore.xgm.load_p xcore.xgm.load_n xcore.xgm.source_p xcore.xgm.source_n
+tran 1n 2850n
+let pair_vds_p = v(xcore.xgm.load_p)-v(xcore.xgm.source_p)
+let pair_vds_n = v(xcore.xgm.load_n)-v(xcore.xgm.source_n)
+meas tran pair_p_min min pair_vds_p from=100n to=2850n
+meas tran pair_n_min min pair_vds_n from=100n to=2850n
+meas tran tail_p_min min v(xcore.xgm.source_p) from=100n to=2850n
+meas tran tail_n_min min v(xcore.xgm.source_n) from=100n to=2850n
+let pair_vds_min_mv = 500*(pair_p_min+pair_n_min-abs(pair_p_min-pair_n_min))
+let tail_vds_min_mv = 500*(tail_p_min+tail_n_min-abs(tail_p_min-tail_n_min))
+print pair_vds_min_mv tail_vds_min_mv
+eprvcd d_p1 d_p2 d_p3 d_n1 d_n2 d_n3 > rings.vcd
+set wr_singlescale
+set wr_vecnames
+linearize diff
+wrdata input.txt diff
+.endc
+.end

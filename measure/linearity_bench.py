@@ -1,0 +1,33 @@
+from measure.bench import report, run_folder
+from measure.linearity import nonlinearity_pct
+from measure.plateaus import plateaus
+from measure.rings import ring_frequency
+from measure.waves import read_vcd, read_wrdata
+
+LEVELS = 17
+
+# the rings and the bias settle during the first level, so its window starts later
+STARTED = 250e-9
+
+
+def main():
+    folder = run_folder()
+    waves = read_vcd(folder / "rings.vcd")
+    trace = read_wrdata(folder / "input.txt")
+    found = plateaus(trace["time"], trace["diff"], settle=40e-9, guard=5e-9)
+    if len(found) != LEVELS:
+        raise SystemExit(f"the input held {len(found)} levels, not {LEVELS}")
+
+    rings = {name: [waves[f"d_{name}{phase}"] for phase in (1, 2, 3)] for name in ("p", "n")}
+    inputs, differences = [], []
+    for level, start, stop in found:
+        start = max(start, STARTED)
+        inputs.append(level)
+        differences.append(ring_frequency(rings["p"], start, stop) - ring_frequency(rings["n"], start, stop))
+
+    report("nonlinearity_pct", nonlinearity_pct(inputs, differences))
+    report("fdiff_span_mhz", (differences[-1] - differences[0]) / 1e6)
+
+
+if __name__ == "__main__":
+    main()

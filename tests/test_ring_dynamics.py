@@ -1,0 +1,104 @@
+import numpy as np
+import pytest
+
+from measure.rings import instantaneous_frequency, oscillation_start
+from measure.waves import Signal
+
+NS = 1e-9
+
+
+def phase_signal(name, rising, falling):
+    times = np.concatenate(([0.0], np.ravel(np.column_stack((rising, falling)))))
+    return Signal(name, times, np.array(["0"] + ["1", "0"] * len(rising)))
+
+
+def ring(rising_time, falling_time, cycles):
+    """Phase k rises at cycle count n + k/3 + 0.1 and falls half a cycle later."""
+    count = np.arange(cycles, dtype=np.float64)
+    return [phase_signal(f"p{k + 1}", rising_time(k, count + k / 3 + 0.1), falling_time(k, count + k / 3 + 0.6))
+            for k in range(3)]
+
+
+def starts(periods_ns, first=3.0):
+    return (first + np.concatenate(([0.0], np.cumsum(periods_ns)))) * NS
+
+
+# oscillation start
+
+def test_start_follows_the_last_period_out_of_tolerance():
+    # 6 ns is 20 % long; 5.45 ns and 4.6 ns lie inside the 10 % band around the final 5 ns
+    periods = [20, 10, 5, 5, 6, 5, 5.45, 5, 4.6] + [5] * 8
+    assert oscillation_start(starts(periods)) == pytest.approx(49 * NS, rel=1e-12)
+
+
+def test_short_and_long_periods_both_count():
+    late_short = [5, 5, 9, 5, 5, 4.4] + [5] * 8
+    late_long = [5, 5, 4.4, 5, 5, 5.6] + [5] * 8
+    assert oscillation_start(starts(late_short)) == pytest.approx(36.4 * NS, rel=1e-12)
+    assert oscillation_start(starts(late_long)) == pytest.approx(33 * NS, rel=1e-12)
+
+
+def test_steady_from_the_first_edge():
+    assert oscillation_start(starts([5.2, 4.8] * 6)) == pytest.approx(3 * NS, rel=1e-12)
+
+
+def test_final_period_is_the_median_of_the_last_eight():
+    # the mean of the last eight, 5.17 ns, would put 4.55 ns out of tolerance
+    assert oscillation_start(starts([9, 5, 4.55, 5] + [5.45] * 3 + [5] * 5)) == pytest.approx(12 * NS, rel=1e-12)
+
+    # the median of every period would be the 7 ns of the start-up
+    assert oscillation_start(starts([7] * 10 + [5] * 8)) == pytest.approx(73 * NS, rel=1e-12)
+
+
+def test_too_few_or_disordered_edges_fail():
+    assert oscillation_start(starts([5] * 9)) == pytest.approx(3 * NS, rel=1e-12)
+    with pytest.raises(ValueError, match="9 rising edges, at least 10"):
+        oscillation_start(starts([5] * 8))
+    edges = starts([5] * 12)
+    edges[[4, 5]] = edges[[5, 4]]
+    with pytest.raises(ValueError, match="not in time order"):
+        oscillation_start(edges)
+
+
+def test_not_a_number_fails():
+    edges = starts([5] * 12)
+    edges[6] = np.nan
+    with pytest.raises(ValueError):
+        oscillation_start(edges)
+
+
+# instantaneous frequency
+
+def test_linear_ramp():
+    # the frequency rises linearly, so it is known at every instant; the curve through
+    # these edges comes within 1 ppm of it
+    f0, slope = 150e6, 1e15
+
+    def time_of(k, count):
+        return (np.sqrt(f0**2 + 2 * slope * count) - f0) / slope
+
+    phases = ring(time_of, time_of, 50)
+    for instant in (37 * NS, 100 * NS, 162.5 * NS):
+        assert instantaneous_frequency(phases, instant) == pytest.approx(f0 + slope * instant, rel=1e-5)
+
+
+def test_every_edge_kind_counts():
+    # six steady rates, one per phase and edge, where no part of the set has the mean of the whole
+    offsets = np.array([0, 1, 2, 3, 4, 10]) * 1e-4
+    rates = 200e6 * (1 + offsets)
+    phases = ring(lambda k, count: count / rates[2 * k], lambda k, count: count / rates[2 * k + 1], 40)
+    assert instantaneous_frequency(phases, 100 * NS) == pytest.approx(np.mean(rates), rel=1e-9)
+
+
+def test_three_edges_needed_on_each_side():
+    phases = ring(lambda k, count: count * 10 * NS, lambda k, count: count * 10 * NS, 12)
+
+    # p3 falls for the third time at 32.67 ns, p1 rises for the third to last time at 91 ns
+    for instant in (33 * NS, 90.5 * NS):
+        assert instantaneous_frequency(phases, instant) == pytest.approx(100e6, rel=1e-9)
+    with pytest.raises(ValueError, match="p3: fewer than three edges"):
+        instantaneous_frequency(phases, 32 * NS)
+    with pytest.raises(ValueError, match="p1: fewer than three edges"):
+        instantaneous_frequency(phases, 91.5 * NS)
+    with pytest.raises(ValueError, match="three phases"):
+        instantaneous_frequency(phases[:2], 60 * NS)
