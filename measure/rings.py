@@ -79,3 +79,31 @@ def instantaneous_frequency(phase_signals, time):
             curve = Akima1DInterpolator(times, np.arange(len(times), dtype=np.float64))
             slopes.append(float(curve(time, 1)))
     return float(np.mean(slopes))
+
+
+def cycle_count(phase_signals, time):
+    """A ring's cycles at one instant, counted from its first edge of each kind.
+
+    Each of the six edge kinds gives an Akima curve of cycle count through its
+    edges, so the count is continuous between edges.
+    """
+    from scipy.interpolate import Akima1DInterpolator
+
+    if len(phase_signals) != 3:
+        raise ValueError(f"a ring has three phases, {len(phase_signals)} given")
+    counts = []
+    for signal in phase_signals:
+        for rising in (True, False):
+            times = edges(signal, rising)
+            before = np.count_nonzero(times < time)
+            if before < 2 or len(times) - before < 2:
+                raise ValueError(f"{signal.name}: fewer than two edges on each side of {time:.6g} s")
+            counts.append(float(Akima1DInterpolator(times, np.arange(len(times), dtype=np.float64))(time)))
+    return float(np.mean(counts))
+
+
+def mean_frequency(phase_signals, start, stop):
+    """A ring's mean frequency over [start, stop], which may be shorter than a cycle."""
+    if not stop > start:
+        raise ValueError(f"window [{start:.6g}, {stop:.6g}] s is empty")
+    return (cycle_count(phase_signals, stop) - cycle_count(phase_signals, start)) / (stop - start)

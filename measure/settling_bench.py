@@ -2,10 +2,15 @@ import numpy as np
 
 from measure.bench import report, run_folder
 from measure.plateaus import plateaus
-from measure.rings import instantaneous_frequency, ring_frequency
+from measure.rings import mean_frequency, ring_frequency
 from measure.waves import read_vcd, read_wrdata
 
 AFTER_STEP = 20e-9
+
+# a frequency needs an interval; the one centred on each instant is 10 ns long,
+# a third of the slowest ring's period, and its mean sits at or above the value at
+# the centre while the error decays
+HALF_WIDTH = 5e-9
 
 
 def main():
@@ -26,14 +31,14 @@ def main():
 
     before = average(step - 150e-9, step - 5e-9)
     after = average(step + 100e-9, end - 5e-9)
-    at = instantaneous_frequency(rings["p"], step + AFTER_STEP) - instantaneous_frequency(rings["n"], step + AFTER_STEP)
+    def around(delay):
+        window = (step + delay - HALF_WIDTH, step + delay + HALF_WIDTH)
+        return mean_frequency(rings["p"], *window) - mean_frequency(rings["n"], *window)
 
-    report("error_pct", abs(at - after) / abs(after - before) * 100)
+    report("error_pct", abs(around(AFTER_STEP) - after) / abs(after - before) * 100)
     report("swing_mhz", (after - before) / 1e6)
     for delay in (10e-9, 15e-9, 30e-9):
-        moment = step + delay
-        value = instantaneous_frequency(rings["p"], moment) - instantaneous_frequency(rings["n"], moment)
-        report(f"error_{delay * 1e9:.0f}ns_pct", abs(value - after) / abs(after - before) * 100)
+        report(f"error_{delay * 1e9:.0f}ns_pct", abs(around(delay) - after) / abs(after - before) * 100)
 
 
 if __name__ == "__main__":

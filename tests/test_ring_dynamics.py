@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.rings import instantaneous_frequency, oscillation_start
+from measure.rings import instantaneous_frequency, mean_frequency, oscillation_start
 from measure.waves import Signal
 
 NS = 1e-9
@@ -102,3 +102,31 @@ def test_three_edges_needed_on_each_side():
         instantaneous_frequency(phases, 91.5 * NS)
     with pytest.raises(ValueError, match="three phases"):
         instantaneous_frequency(phases[:2], 60 * NS)
+
+
+# mean frequency over part of a cycle
+
+def test_mean_frequency_of_a_steady_ring_is_exact_within_a_cycle():
+    period = 4 * NS
+    phases = ring(lambda k, count: count * period, lambda k, count: count * period, 40)
+    assert mean_frequency(phases, 50.3 * NS, 51.1 * NS) == pytest.approx(250e6, rel=1e-9)
+
+
+def test_mean_frequency_follows_a_step_in_the_middle_of_the_window():
+    # 100 MHz until 100 ns, then 200 MHz: a 10 ns window centred on the step holds 1.5 cycles
+    def time_of(k, count):
+        return np.where(count <= 10, count * 10 * NS, 100 * NS + (count - 10) * 5 * NS)
+
+    phases = ring(time_of, time_of, 40)
+    assert mean_frequency(phases, 120 * NS, 130 * NS) == pytest.approx(200e6, rel=1e-6)
+    assert mean_frequency(phases, 40 * NS, 60 * NS) == pytest.approx(100e6, rel=1e-6)
+    assert mean_frequency(phases, 95 * NS, 105 * NS) == pytest.approx(150e6, rel=0.05)
+
+
+def test_mean_frequency_needs_edges_on_both_sides():
+    period = 4 * NS
+    phases = ring(lambda k, count: count * period, lambda k, count: count * period, 10)
+    with pytest.raises(ValueError, match="fewer than two edges"):
+        mean_frequency(phases, 1 * NS, 2 * NS)
+    with pytest.raises(ValueError, match="empty"):
+        mean_frequency(phases, 20 * NS, 20 * NS)
