@@ -5,7 +5,7 @@ conversion of the whole circuit from enable, four conversions at each full-scale
 * en rises en_lead before the clock edge at 200 ns
 .param en_lead=50n
 .param vin_first=0.125
-.param t_change=1700n
+.param t_change=1900n
 
 * supply, bias and clock
 vdd vdd 0 {vdd}
@@ -17,7 +17,8 @@ ven en 0 pwl 0 0 {200n-en_lead} 0 {200n-en_lead+100p} {vdd}
 vmode1 mode1 0 0
 vmode0 mode0 0 0
 
-* input steps at a falling clock edge, between a sample and the next track
+* input steps at a falling clock edge, between a sample and the next track;
+* the first tracked sample comes at 1000 ns, or 1200 ns when en just precedes a clock edge
 vdiff diff 0 pwl 0 {vin_first} {t_change} {vin_first} {t_change+100p} {-vin_first}
 vcm cm 0 1.1
 einp inp_src cm diff 0 0.5
@@ -34,9 +35,9 @@ xdut inp inn refp refn ibias en take_in take_zero take_ref
 
 .control
 save vdd i(vdd) diff
-tran 1n 2650n
-meas tran supply_a avg i(vdd) from=1000n to=2600n
-meas tran supply_v avg v(vdd) from=1000n to=2600n
+tran 1n 2850n
+meas tran supply_a avg i(vdd) from=1000n to=2800n
+meas tran supply_v avg v(vdd) from=1000n to=2800n
 let analog_mw = -supply_a*supply_v*1000
 print analog_mw
 set wr_singlescale

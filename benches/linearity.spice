@@ -4,8 +4,8 @@ linearity of the differential frequency at 17 dc inputs, sampler in track, core 
 .include ../spice/vco_core.spice
 .include ../spice/phase_buffer.spice
 
-* 17 levels from -125 mV to +125 mV, 150 ns each after a 300 ns start
-.param t_first=300n
+* 17 levels from -125 mV to +125 mV, 150 ns each after a 400 ns start
+.param t_first=400n
 .param t_level=150n
 .param step=15.625m
 
@@ -66,13 +66,13 @@ aedge [ph_p1 ph_p2 ph_p3 ph_n1 ph_n2 ph_n3] [d_p1 d_p2 d_p3 d_n1 d_n2 d_n3] edge
 
 .control
 save diff xcore.xgm.load_p xcore.xgm.load_n xcore.xgm.source_p xcore.xgm.source_n
-tran 1n 2850n
+tran 1n 2950n
 let pair_vds_p = v(xcore.xgm.load_p)-v(xcore.xgm.source_p)
 let pair_vds_n = v(xcore.xgm.load_n)-v(xcore.xgm.source_n)
-meas tran pair_p_min min pair_vds_p from=100n to=2850n
-meas tran pair_n_min min pair_vds_n from=100n to=2850n
-meas tran tail_p_min min v(xcore.xgm.source_p) from=100n to=2850n
-meas tran tail_n_min min v(xcore.xgm.source_n) from=100n to=2850n
+meas tran pair_p_min min pair_vds_p from=100n to=2950n
+meas tran pair_n_min min pair_vds_n from=100n to=2950n
+meas tran tail_p_min min v(xcore.xgm.source_p) from=100n to=2950n
+meas tran tail_n_min min v(xcore.xgm.source_n) from=100n to=2950n
 let pair_vds_min_mv = 500*(pair_p_min+pair_n_min-abs(pair_p_min-pair_n_min))
 let tail_vds_min_mv = 500*(tail_p_min+tail_n_min-abs(tail_p_min-tail_n_min))
 print pair_vds_min_mv tail_vds_min_mv

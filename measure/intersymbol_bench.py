@@ -40,6 +40,8 @@ def main():
     reference = {sign: float(np.mean([c.dout for _, c in steady[sign][-4:]])) for sign in (1, -1)}
     worst = max(abs(c.dout - reference[sign]) for sign, c in alternating)
     report("isi_counts", worst)
+    means = [abs(np.mean([c.dout for s, c in alternating if s == sign]) - reference[sign]) for sign in (1, -1)]
+    report("isi_mean_counts", max(means))
     report("steady_positive", reference[1])
     report("steady_negative", reference[-1])
     report("overrange_counts", min(np.mean(overrange[1]) - reference[1], reference[-1] - np.mean(overrange[-1])))

@@ -13,7 +13,7 @@ BENCHES = ["conversion", "code", "intersymbol", "linearity", "settling", "noise"
 
 def measure(config, bench, corner):
     """CPU seconds of everything the run started (bash's times builtin), wall seconds, and the run's last line."""
-    script = f"signoff sim {config} {bench} --corner {corner} --samples 0 > build/cpu_{bench}.log 2>&1; echo rc=$?; times"
+    script = f"signoff sim {config} {bench} --corner {corner} --samples 0 --out build/cpu_times/{bench} > build/cpu_times/{bench}.log 2>&1; echo rc=$?; times"
     start = time.monotonic()
     done = subprocess.run(["bash", "-c", script], capture_output=True, text=True, check=True)
     wall = time.monotonic() - start
@@ -33,7 +33,7 @@ def main():
     parser.add_argument("-j", type=int, default=4, help="benches run side by side")
     parser.add_argument("benches", nargs="*", default=BENCHES)
     args = parser.parse_args()
-    Path("build").mkdir(exist_ok=True)
+    Path("build/cpu_times").mkdir(parents=True, exist_ok=True)
     with concurrent.futures.ThreadPoolExecutor(args.j) as pool:
         results = list(pool.map(lambda bench: measure(args.config, bench, args.corner), args.benches))
 

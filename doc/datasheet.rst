@@ -1,0 +1,119 @@
+topvcoq datasheet
+=================
+
+topvcoq is an 8-bit, 5 MS/s quantizer for the small-signal channel of a sensor-readout chip on
+SKY130. A degenerated NMOS transconductor turns the sampled ±125 mV differential input into a
+differential current that sets the frequencies of two current-fed three-stage ring oscillators,
+P and N. Both edges of all three buffered phases of each ring are counted in a 125 ns window, and
+the difference of the two counts is the result. A shunt current source beside each load raises
+the gain without raising the rings' zero-input frequency, as in the VCO second stage of the
+doctoral dissertation "Hybrid voltage-time domain ADC" (section 4.2.1, VCO design).
+
+Every figure on this page comes from transistor-level simulation of the schematic netlists in
+ngspice on the sky130 models, with the logic in Icarus Verilog. No layout is drawn yet, and no
+figure comes from an extracted netlist or from the real-number model.
+
+Operation
+---------
+
+Each 200 ns frame starts on a rising edge of clk, which opens the sampling switches and so sets
+the sampling instant. The held input then settles for 20 ns, the rings are counted for 125 ns, and
+the switches close again to track the next input for about 50 ns until the next rising edge. The
+window is timed by a third ring, the timer, a replica of the quantizer rings at their zero-input
+current. The window is placed in half timer cycles from M, the number of timer phase steps in one
+clock period, which the logic measures once after enable and holds until enable falls.
+
+The rings run freely and their counters are never gated. The timer domain samples the 18 Gray
+edge counters through two-flop synchronizers at the window's start and end, and each count is the
+difference of the two samples modulo 64.
+
+After enable rises, the logic waits 64 timer cycles, then measures M over the next clock period.
+The first valid result follows about five clock edges after enable. While en is low the input
+switches stay closed, so the hold capacitors hold the input when the rings start.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, one supply for the analog blocks and the logic
+   * - inp, inn
+     - analog in
+     - ±125 mV differential at 1.1 V common mode, each through 200 ohms
+   * - refp, refn
+     - analog in
+     - +125 mV differential reference at 1.1 V common mode, each through 200 ohms
+   * - ibias
+     - analog in
+     - 10 uA into the chip, sunk by the bias diode; 1.06 to 1.19 V over corners
+   * - clk
+     - in
+     - 5 MHz conversion clock; the rising edge is the sampling instant; 40 to 60 % duty
+   * - en
+     - in
+     - enable; low turns off the bias outputs and the rings and resets the logic
+   * - mode[1:0]
+     - in
+     - 00 normal, 01 input shorted to common mode, 10 reference applied, 11 as normal; latched
+       at each frame start and applied to the next sample
+   * - dout[9:0]
+     - out
+     - P minus N count, two's complement, held for one frame
+   * - valid
+     - out
+     - high for one timer cycle when a new result is loaded
+
+Tester procedure
+----------------
+
+The tester calibrates within one enable, because the window length (set by M) can differ by up
+to 2 % between enables.
+
+1. Raise en and wait at least eight clock periods.
+2. Set mode 01 and take four conversions; their mean count is COUNT_0. The input pins may carry
+   any signal in range, because each hold capacitor samples the two pins shorted together.
+3. Set mode 10 and take four conversions; their mean count is COUNT_FS.
+4. Set mode 00, apply the input, and take COUNT_IN as the mean of four conversions.
+5. DOUT = (COUNT_IN - COUNT_0) / (COUNT_FS - COUNT_0) x 128, clamped to -128 to +127.
+
+A mode change at a frame start takes effect on the sample after the next one, so the first
+conversion after a change belongs to the previous mode.
+
+Characteristics
+---------------
+
+The table gives the worst value over the five corners of the specification (ss, 1.62 V, -40 C;
+ss, 1.98 V, 85 C; tt, 1.8 V, 27 C; ff, 1.62 V, -40 C; ff, 1.98 V, 85 C), and for the mismatch row
+over six fixed-seed samples at tt. All are from schematic netlists, in the runs named in the README.
+
+.. include:: results.rst
+
+Plots
+-----
+
+.. image:: images/linearity.png
+
+Differential frequency against input at 17 dc points and its deviation from the best-fit line
+(bench linearity, five corners).
+
+.. image:: images/settling.png
+
+Differential frequency error after a -125 to +125 mV step at the pair's inputs, as a mean over 10 ns
+centred on each instant (bench settling, five corners).
+
+.. image:: images/startup.png
+
+Cycle frequency of each ring after enable at tt (bench startup).
+
+Limits of this cut
+------------------
+
+The real-number model, the sndr bench on it, the logic's own bench and its flow, the test-mode ring
+outputs and the drawn core are not built yet; ``signoff/pending`` lists them with every row not yet
+met.

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, and again later for the
+sampling instant. Each failing case below was found in that review; the table gives its
+severity, the fix taken, and the test or run that covers it. A row name in the last column is a
+row of ``signoff/topvcoq.toml`` or of its included limits, run by ``make signoff``; one bench at
+one corner runs with ``make BENCH CORNER=NAME``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - DR-1
+     - M measured while the bias and timer start: with en 10 ns before a clock edge at tt, M
+       counted 28 timer cycles instead of 40 and the window shrank to 85 ns.
+     - blocks count_span
+     - The logic waits 64 timer cycles after reset, accepts a clock edge only after a low sample,
+       and uses an edge for M only once the clk-domain capture bank has captured after reset
+       (its ready bit). M is held for the enable.
+     - row window_enable_phase (conversion at tt and ss_1v62_m40 with en 1 ns and 100 ns before a
+       clock edge); startup bench figure timer_error_at_m_pct; the logic bench's late-timer case is
+       pending with the logic bench.
+   * - DR-2
+     - Window cut to whole timer cycles from a coarse M: 118 ns at ss, -40 C, and a gain step of
+       4.6 % between enables.
+     - blocks count_span, model_agreement
+     - M is counted in timer phase steps (sampled by clk) and both boundaries sit on half timer
+       cycles, L = (5M + 12)/24 half cycles. The datasheet limits calibration to one enable.
+     - tests/test_window.py (the window arithmetic; two listed misses, below); row
+       window_enable_phase; the model bench with the measured M is pending with the model.
+   * - DR-3
+     - Counters gated in each ring domain close up to three ring cycles late, so the slow ring
+       counts into the next track, 9 to 17 counts on the conversion before a full-scale step.
+     - margin on span, code, model
+     - 18 free-running Gray counters, sampled by the timer domain through two-flop synchronizers
+       at the window's start and end, differences modulo 64.
+     - rows intersymbol and overrange (bench intersymbol at tt and ff_1v98_85: full-scale steps
+       every frame, then 1.5 times full scale).
+   * - DR-4
+     - No headroom in the input stack at ss, 1.62 V, -40 C and full scale: the pair kept 80 mV.
+     - blocks linearity, code
+     - Loads 100/0.5 in ten fingers, pair 50/0.5 in moderate inversion, single-device tails. The
+       first cut keeps 0.10 V or more across the pair and 0.29 V across the tails in the
+       transconductor's own dc runs at that corner.
+     - bench linearity at every corner, figures pair_vds_min_mv and tail_vds_min_mv beside
+       nonlinearity_pct; row linearity.
+   * - DR-5
+     - Input switches sized at 1.16 V pass 1.0375 V with 14 to 17.5 kohm at ss, -40 C, and two in
+       series with 1 pF gave a 33 ns time constant and +2.9 LSB of code error.
+     - blocks code_error
+     - One switch between each source and its hold capacitor, its PMOS n-well tied to the source
+       side, PMOS 15/0.15, hold capacitors of 0.5 pF: 2.4 kohm and a 2.2 ns time constant at the
+       worst case.
+     - row track_residual (bench track at ss_1v62_m40 with vdd 1.62, 1.74 and 1.98 V); rows
+       code_error and code_error_mismatch.
+   * - DR-6
+     - Mirror pole checked at the quiescent current: at ff, 85 C the low-side load carries 9 uA
+       and its pole falls to 30 MHz, 1.1 % off at 20 ns.
+     - blocks settling
+     - Loads at L 0.5 with a 1.4 ring mirror and a 10 uA ring-side sink, so the low-side load
+       keeps 11 uA or more at full scale. The pole read from an operating point at -125 mV is 40
+       to 55 MHz over corners (40 MHz at ff_1v62_m40, on the plan's bound).
+     - bench settling at every corner, figure pole_mhz beside error_pct; row settling.
+   * - DR-7
+     - The frequency plan closed only for a corner spread of 1.28, and three corners hid the
+       mixed extremes of process and supply.
+     - blocks count_span or ring_frequency
+     - Five locked corners. The ring is loaded by PMOS gate capacitance to vdd, which brings its
+       spread at a fixed current to 1.10 (ring block run), and the mirror at L 0.5 keeps the
+       current spread near 1.14.
+     - bench ring_block at five corners (``make sweep-ring``, recorded in doc/sweeps.rst); rows
+       count_span and ring_frequency at every corner.
+   * - DR-8
+     - No budget for code error: a cubic at the linearity limit costs 1.17 LSB at ±62.5 mV, and a
+       mean of four conversions does not average quantization when a ring advances a near-integer
+       number of steps per frame.
+     - code_error fails about one run in five
+     - The first cut aims below 0.15 % nonlinearity where the cold corners allow it. The optional
+       half-cycle dither of the window start is not built: the sampling instant on the clock
+       edge (R2-1) uses the spare time.
+     - rows code_error and code_error_mismatch; tests/test_code.py (the cubic case of 0.025 gives
+       -1.17 and +1.17 LSB).
+   * - DR-9
+     - Opening the ibias path with en low leaves 10 uA with nowhere to go, 60 V on the pin.
+     - invalid start-up bench, reliability
+     - The input diode stays connected with en low; only the mirror outputs are switched off.
+     - row ibias_pin_disabled (bench startup at every corner, pin voltage with en low).
+   * - DR-10
+     - CPU budget of the plan understated.
+     - cosmetic
+     - Each bench's CPU time is measured and CI's wall time recorded.
+     - doc/cpu_times.rst (``make cpu-times``); the wall time printed by .ci/run.
+   * - R2-1
+     - The sampling instant followed the free-running timer: with track ending on a timer edge,
+       a 1 MHz near-full-scale sine was sampled with up to 5.5 ns of jitter (4.4 LSB of error).
+     - blocks sndr
+     - The sampling switches open on the clk rising edge itself (take_in, take_zero and take_ref
+       are gated by the raw clk), and the timer places only the count window and the start of
+       track. The remaining jitter is the clock's own and the switch driver's.
+     - benches conversion, code and intersymbol use the clock-edge sampling at every corner; the
+       jitter term of the model and the sndr bench are pending with the model.
+
+Listed misses
+-------------
+
+tests/test_window.py keeps two cases that fail, marked as expected failures. With M one step off
+its nearest value, the window length (5M + 12)/24 half cycles reaches 1.6 to 1.74 % off 125 ns for
+timer rings between 150 and 170 MHz, and the settling start (M + 29)/30 gives 19.89 ns at 150.8 MHz.
+The first cut's timer runs between 170 and 200 MHz over corners, where the window stays within
+1.5 %. Measuring M over two clock periods would bring the whole range within 1.5 %.
