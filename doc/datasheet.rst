@@ -51,7 +51,8 @@ Pins
      - +125 mV differential reference at 1.1 V common mode, each through 200 ohms
    * - ibias
      - analog in
-     - 10 uA into the chip, sunk by the bias diode; 1.06 to 1.19 V over corners
+     - 10 uA into the chip, sunk by the bias diode, which stays connected with en low (1.06 to
+       1.19 V over corners in the start-up bench)
    * - clk
      - in
      - 5 MHz conversion clock; the rising edge is the sampling instant; 40 to 60 % duty

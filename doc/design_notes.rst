@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the first transistor cut was designed, with its cause and the fix
-that was taken. Figures are from schematic simulations in ngspice on the sky130 models.
+that was taken. The figures in these notes come from the design-time ngspice runs of each block on
+its schematic, made when the failure was met; the sign-off figures of the finished cut are in the
+README and the datasheet.
 
 Ring oscillator and phase buffer
 --------------------------------

@@ -46,8 +46,8 @@ one corner runs with ``make BENCH CORNER=NAME``.
      - No headroom in the input stack at ss, 1.62 V, -40 C and full scale: the pair kept 80 mV.
      - blocks linearity, code
      - Loads 100/0.5 in ten fingers, pair 50/0.5 in moderate inversion, single-device tails. The
-       first cut keeps 0.10 V or more across the pair and 0.29 V across the tails in the
-       transconductor's own dc runs at that corner.
+       linearity bench of the sign-off run finds at least 105 mV across the pair and 293 mV across
+       the tails at ss_1v62_m40, the tightest corner (107 and 324 mV at ff_1v62_m40).
      - bench linearity at every corner, figures pair_vds_min_mv and tail_vds_min_mv beside
        nonlinearity_pct; row linearity.
    * - DR-5
@@ -64,8 +64,9 @@ one corner runs with ``make BENCH CORNER=NAME``.
        and its pole falls to 30 MHz, 1.1 % off at 20 ns.
      - blocks settling
      - Loads at L 0.5 with a 1.4 ring mirror and a 10 uA ring-side sink, so the low-side load
-       keeps 11 uA or more at full scale. The pole read from an operating point at -125 mV is 40
-       to 55 MHz over corners (40 MHz at ff_1v62_m40, on the plan's bound).
+       keeps 11 uA or more at full scale. The pole read from an operating point at -125 mV is 39.9
+       to 55 MHz over corners: 39.9 MHz at ff_1v62_m40 is just under the 40 MHz target, where the
+       settling row is met at 0.30 %.
      - bench settling at every corner, figure pole_mhz beside error_pct; row settling.
    * - DR-7
      - The frequency plan closed only for a corner spread of 1.28, and three corners hid the

@@ -70,7 +70,7 @@ def settling(root, corners, output):
     axis.axhline(0.5, color="grey", linestyle="--")
     axis.axvline(20, color="grey", linestyle=":")
     axis.set_xlabel("time after a -125 to +125 mV step (ns)")
-    axis.set_ylabel("differential frequency error (% of swing)")
+    axis.set_ylabel("error (% of swing)")
     axis.legend(fontsize=7)
     axis.grid(True, which="both")
     figure.tight_layout()
