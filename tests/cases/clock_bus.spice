@@ -1,5 +1,5 @@
-generates clock_bus.vcd, clock_bus_ps.vcd and clock_bus.txt for the measurement tests
-* run in this folder with ngspice -b clock_bus.spice
+generates clock_bus.vcd, clock_bus_ps.vcd and clock_bus.txt for the measurement tests, which run it in a temporary folder
+* tests/conftest.py runs it with ngspice -b clock_bus.spice at the start of each test session
 
 * 100 MHz clock, first rising edge at 5.05 ns
 vclk clk 0 PULSE(0 1.8 5n 100p 100p 4.9n 10n)
