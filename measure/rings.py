@@ -57,30 +57,6 @@ def oscillation_start(rising, tolerance=0.1, final_periods=8):
     return float(rising[first])
 
 
-def instantaneous_frequency(phase_signals, time):
-    """A ring's frequency at one instant, from its edges on both sides of it.
-
-    The cycle count of each of the six edge kinds is an Akima curve through its
-    edges; its slope at the instant is averaged over the six kinds. Akima is local,
-    so a step in frequency does not ring through the neighbouring cycles as a
-    global spline does.
-    """
-    from scipy.interpolate import Akima1DInterpolator
-
-    if len(phase_signals) != 3:
-        raise ValueError(f"a ring has three phases, {len(phase_signals)} given")
-    slopes = []
-    for signal in phase_signals:
-        for rising in (True, False):
-            times = edges(signal, rising)
-            before = np.count_nonzero(times < time)
-            if before < 3 or len(times) - before < 3:
-                raise ValueError(f"{signal.name}: fewer than three edges on each side of {time:.6g} s")
-            curve = Akima1DInterpolator(times, np.arange(len(times), dtype=np.float64))
-            slopes.append(float(curve(time, 1)))
-    return float(np.mean(slopes))
-
-
 def cycle_count(phase_signals, time):
     """A ring's cycles at one instant, counted from its first edge of each kind.
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.rings import instantaneous_frequency, mean_frequency, oscillation_start
+from measure.rings import mean_frequency, oscillation_start
 from measure.waves import Signal
 
 NS = 1e-9
@@ -67,19 +67,19 @@ def test_not_a_number_fails():
         oscillation_start(edges)
 
 
-# instantaneous frequency
+# mean frequency on a ramp and over the six edge kinds
 
 def test_linear_ramp():
-    # the frequency rises linearly, so it is known at every instant; the curve through
-    # these edges comes within 1 ppm of it
+    # the frequency rises linearly, so its mean over a window is its value at the window's centre
     f0, slope = 150e6, 1e15
 
     def time_of(k, count):
         return (np.sqrt(f0**2 + 2 * slope * count) - f0) / slope
 
     phases = ring(time_of, time_of, 50)
-    for instant in (37 * NS, 100 * NS, 162.5 * NS):
-        assert instantaneous_frequency(phases, instant) == pytest.approx(f0 + slope * instant, rel=1e-5)
+    for centre in (37 * NS, 100 * NS, 162.5 * NS):
+        mean = mean_frequency(phases, centre - 5 * NS, centre + 5 * NS)
+        assert mean == pytest.approx(f0 + slope * centre, rel=1e-5)
 
 
 def test_every_edge_kind_counts():
@@ -87,21 +87,9 @@ def test_every_edge_kind_counts():
     offsets = np.array([0, 1, 2, 3, 4, 10]) * 1e-4
     rates = 200e6 * (1 + offsets)
     phases = ring(lambda k, count: count / rates[2 * k], lambda k, count: count / rates[2 * k + 1], 40)
-    assert instantaneous_frequency(phases, 100 * NS) == pytest.approx(np.mean(rates), rel=1e-9)
-
-
-def test_three_edges_needed_on_each_side():
-    phases = ring(lambda k, count: count * 10 * NS, lambda k, count: count * 10 * NS, 12)
-
-    # p3 falls for the third time at 32.67 ns, p1 rises for the third to last time at 91 ns
-    for instant in (33 * NS, 90.5 * NS):
-        assert instantaneous_frequency(phases, instant) == pytest.approx(100e6, rel=1e-9)
-    with pytest.raises(ValueError, match="p3: fewer than three edges"):
-        instantaneous_frequency(phases, 32 * NS)
-    with pytest.raises(ValueError, match="p1: fewer than three edges"):
-        instantaneous_frequency(phases, 91.5 * NS)
+    assert mean_frequency(phases, 95 * NS, 105 * NS) == pytest.approx(np.mean(rates), rel=1e-6)
     with pytest.raises(ValueError, match="three phases"):
-        instantaneous_frequency(phases[:2], 60 * NS)
+        mean_frequency(phases[:2], 95 * NS, 105 * NS)
 
 
 # mean frequency over part of a cycle
