@@ -1,42 +1,51 @@
-ring and its buffers against rail current, the block run behind the frequency plan
+ring and its three phase buffers from the lowest to the highest rail current the quantizer reaches
 .include ../spice/ring.spice
 .include ../spice/phase_buffer.spice
 
 vdd vdd 0 {vdd}
 ven en 0 pwl 0 0 5n 0 5.1n {vdd}
-irail vdd rail 15u
-rrail vdd rail 10meg
+irail vdd rail 4u
 
-xring p1 p2 p3 rail en vdd 0 ring
-xbuf_1 p1 ph1 rail vdd 0 phase_buffer
-xbuf_2 p2 ph2 rail vdd 0 phase_buffer
-xbuf_3 p3 ph3 rail vdd 0 phase_buffer
-cpin_1 ph1 0 45f
-cpin_2 ph2 0 45f
-cpin_3 ph3 0 45f
+xring p1 p2 p3 p1_b p2_b p3_b rail en vdd 0 ring
+cw_1 p1 0 6f
+cw_2 p2 0 6f
+cw_3 p3 0 6f
+cw_1_b p1_b 0 6f
+cw_2_b p2_b 0 6f
+cw_3_b p3_b 0 6f
+cw_rail rail 0 10f
+xbuf_1 p1 p1_b ph1 ph1_b en vdd 0 phase_buffer
+xbuf_2 p2 p2_b ph2 ph2_b en vdd 0 phase_buffer
+xbuf_3 p3 p3_b ph3 ph3_b en vdd 0 phase_buffer
+cpin_1 ph1 0 25f
+cpin_2 ph2 0 25f
+cpin_3 ph3 0 25f
+cpin_1_b ph1_b 0 25f
+cpin_2_b ph2_b 0 25f
+cpin_3_b ph3_b 0 25f
 
+* the slowest point needs the longest record; the longest step shrinks with the period,
+* which keeps each interpolated edge time within about a picosecond
 .control
-save vdd ph1 rail
-tran 1n 300n
-meas tran low_start when v(ph1)=0.9 rise=5
-meas tran low_stop when v(ph1)=0.9 rise=25
-meas tran rail_15_v avg v(rail) from=100n to=300n
-let f15_mhz = 20/(low_stop-low_start)/1e6
-print f15_mhz
-alter irail 25u
-tran 1n 300n
-meas tran mid_start when v(ph1)=0.9 rise=5
-meas tran mid_stop when v(ph1)=0.9 rise=25
-meas tran rail_25_v avg v(rail) from=100n to=300n
-let f25_mhz = 20/(mid_stop-mid_start)/1e6
-print f25_mhz
-alter irail 35u
-tran 1n 300n
-meas tran high_start when v(ph1)=0.9 rise=5
-meas tran high_stop when v(ph1)=0.9 rise=25
-meas tran rail_35_v avg v(rail) from=100n to=300n
-let f35_mhz = 20/(high_stop-high_start)/1e6
-let mhz_per_ua = (f35_mhz-tran1.f15_mhz)/20
-print f35_mhz mhz_per_ua
+save ph1 ph2 ph3 ph1_b ph2_b ph3_b rail vdd
+set wr_singlescale
+set wr_vecnames
+foreach current 4 8 16 32 48 64
+  let amps = $current * 1e-6
+  alter irail dc = $&amps
+  let longest = 640p / $current
+  if $current < 10
+    tran 1n 300n 0 $&longest
+  else
+    tran 1n 200n 0 $&longest
+  end
+  wrdata ring_{$current}ua.txt ph1 ph2 ph3 ph1_b ph2_b ph3_b
+end
+meas tran buffer_low_v min v(ph1) from=100n to=200n
+meas tran buffer_high_v max v(ph1) from=100n to=200n
+meas tran rail_64ua_v avg v(rail) from=100n to=200n
+meas tran supply_v avg v(vdd) from=100n to=200n
+let buffer_high_share = buffer_high_v / supply_v
+print buffer_high_share
 .endc
 .end

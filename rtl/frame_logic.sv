@@ -2,6 +2,7 @@
 
 module frame_logic (
   input  wire              clock,
+  input  wire              clock_b,
   input  wire              enable,
   input  wire              clk,
   input  wire  [1:0]       mode,
@@ -12,18 +13,15 @@ module frame_logic (
   output logic             take_zero,
   output logic             take_ref,
   output logic             valid,
+  output logic             window,
   output logic [9:0]       dout,
   output logic [9:0]       m
 );
   logic reset_n;
-  logic reset_falling_n;
+  logic reset_odd_n;
 
-  reset_synchronizer #(.FALLING(1'b0)) rising_synchronizer (
-    .clock(clock), .enable(enable), .reset_n(reset_n)
-  );
-  reset_synchronizer #(.FALLING(1'b1)) falling_synchronizer (
-    .clock(clock), .enable(enable), .reset_n(reset_falling_n)
-  );
+  reset_synchronizer even_synchronizer (.clock(clock), .enable(enable), .reset_n(reset_n));
+  reset_synchronizer odd_synchronizer (.clock(clock_b), .enable(enable), .reset_n(reset_odd_n));
 
   // half-cycle samples
   logic             clk_even;
@@ -33,8 +31,9 @@ module frame_logic (
 
   half_cycle_sampler #(.WIDTH(73)) sampler (
     .clock(clock),
+    .clock_b(clock_b),
     .reset_n(reset_n),
-    .reset_falling_n(reset_falling_n),
+    .reset_odd_n(reset_odd_n),
     .data({clk, ring_counts}),
     .even({clk_even, counts_even}),
     .odd({clk_odd, counts_odd})
@@ -250,6 +249,32 @@ module frame_logic (
       valid <= counts_ready && frame_tracked;
       if (counts_ready && frame_tracked) dout <= 10'(count_p) - 10'(count_n);
     end
+
+  // window marker
+  // window is the count window two timer cycles late. A sample is loaded
+  // two cycles after the timer edge that took it for the even bank and one
+  // and a half for the odd, and the matching half of the marker toggles on
+  // the sample's own edge kind (ph_t1 or ph_t1_b) two cycles after that edge,
+  // so the high time equals the count window to within two cycles of timer
+  // drift. The halves never toggle together, so the exclusive or is clean.
+  logic window_even;
+  logic window_odd;
+  logic odd_pending;
+
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) begin
+      window_even <= 1'b0;
+      odd_pending <= 1'b0;
+    end else begin
+      if (start_even || end_even) window_even <= !window_even;
+      odd_pending <= start_odd || end_odd;
+    end
+
+  always_ff @(posedge clock_b or negedge reset_odd_n)
+    if (!reset_odd_n) window_odd <= 1'b0;
+    else if (odd_pending) window_odd <= !window_odd;
+
+  assign window = window_even ^ window_odd;
 
   // sampler controls
   // clk enters here unsynchronized, so the hold capacitors open on the clk

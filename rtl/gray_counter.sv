@@ -1,8 +1,6 @@
 `timescale 1ps/1ps
 
-module gray_counter #(
-  parameter bit FALLING = 1'b0
-) (
+module gray_counter (
   input  wire        clock,
   input  wire        enable,
   output logic [5:0] count
@@ -11,9 +9,7 @@ module gray_counter #(
   logic       parity;
   logic [5:0] flip;
 
-  reset_synchronizer #(.FALLING(FALLING)) synchronizer (
-    .clock(clock), .enable(enable), .reset_n(reset_n)
-  );
+  reset_synchronizer synchronizer (.clock(clock), .enable(enable), .reset_n(reset_n));
 
   // parity has its own flop to keep a decode out of the loop
   // bit 0 flips on even parity, otherwise the bit above the lowest set bit
@@ -25,13 +21,7 @@ module gray_counter #(
     assign flip[i] = parity && lowest && (count & BELOW) == '0;
   end
 
-  if (FALLING) begin : falling
-    always_ff @(negedge clock or negedge reset_n)
-      if (!reset_n) {parity, count} <= '0;
-      else {parity, count} <= {!parity, count ^ flip};
-  end else begin : rising
-    always_ff @(posedge clock or negedge reset_n)
-      if (!reset_n) {parity, count} <= '0;
-      else {parity, count} <= {!parity, count ^ flip};
-  end
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n) {parity, count} <= '0;
+    else {parity, count} <= {!parity, count ^ flip};
 endmodule

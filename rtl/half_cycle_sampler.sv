@@ -4,8 +4,9 @@ module half_cycle_sampler #(
   parameter int WIDTH = 73
 ) (
   input  wire              clock,
+  input  wire              clock_b,
   input  wire              reset_n,
-  input  wire              reset_falling_n,
+  input  wire              reset_odd_n,
   input  wire  [WIDTH-1:0] data,
   output logic [WIDTH-1:0] even,
   output logic [WIDTH-1:0] odd
@@ -13,7 +14,7 @@ module half_cycle_sampler #(
   logic [WIDTH-1:0] even_first;
   logic [WIDTH-1:0] odd_first;
 
-  // rising edge bank and second stages
+  // even bank and second stages
   always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       even_first <= '0;
@@ -25,9 +26,9 @@ module half_cycle_sampler #(
       odd        <= odd_first;
     end
 
-  // falling edge bank
+  // odd bank
   // the odd samples get only half a cycle to resolve before their second stage
-  always_ff @(negedge clock or negedge reset_falling_n)
-    if (!reset_falling_n) odd_first <= '0;
+  always_ff @(posedge clock_b or negedge reset_odd_n)
+    if (!reset_odd_n) odd_first <= '0;
     else odd_first <= data;
 endmodule

@@ -9,9 +9,7 @@ module timer_capture (
 );
   logic reset_n;
 
-  reset_synchronizer #(.FALLING(1'b0)) synchronizer (
-    .clock(clk), .enable(enable), .reset_n(reset_n)
-  );
+  reset_synchronizer synchronizer (.clock(clk), .enable(enable), .reset_n(reset_n));
 
   // ready marks a capture taken after reset release, and the timer domain
   // waits for it because its own wait can end before this domain leaves reset

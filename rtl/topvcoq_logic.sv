@@ -1,21 +1,17 @@
 `timescale 1ps/1ps
 
-module topvcoq_logic (input wire [12:0] analog_in, output wire [23:0] logic_out);
-  wire       en    = analog_in[12];
-  wire       clk   = analog_in[11];
-  wire [1:0] mode  = analog_in[10:9];
-  wire [8:0] rings = analog_in[8:0];
+module topvcoq_logic (input wire [21:0] analog_in, output wire [24:0] logic_out);
+  wire        en    = analog_in[21];
+  wire        clk   = analog_in[20];
+  wire [1:0]  mode  = analog_in[19:18];
+  wire [17:0] rings = analog_in[17:0];
 
   // edge counters: timer in 5:0, n in 11:6, p in 17:12
+  // each ring gives phases 1, 2, 3, 1_b, 2_b, 3_b in that order
   logic [17:0][5:0] counts;
 
-  for (genvar i = 0; i < 9; i++) begin : phase
-    gray_counter #(.FALLING(1'b0)) rising (
-      .clock(rings[i]), .enable(en), .count(counts[i / 3 * 6 + i % 3])
-    );
-    gray_counter #(.FALLING(1'b1)) falling (
-      .clock(rings[i]), .enable(en), .count(counts[i / 3 * 6 + i % 3 + 3])
-    );
+  for (genvar i = 0; i < 18; i++) begin : phase
+    gray_counter counter (.clock(rings[i]), .enable(en), .count(counts[i]));
   end
 
   // timer counts at each clk edge
@@ -30,16 +26,18 @@ module topvcoq_logic (input wire [12:0] analog_in, output wire [23:0] logic_out)
     .ready(timer_ready)
   );
 
-  // frame logic on the timer ring
+  // frame logic on ph_t1 and ph_t1_b
   logic       take_in;
   logic       take_zero;
   logic       take_ref;
   logic       valid;
+  logic       window;
   logic [9:0] dout;
   logic [9:0] m;
 
   frame_logic frame (
     .clock(rings[0]),
+    .clock_b(rings[3]),
     .enable(en),
     .clk(clk),
     .mode(mode),
@@ -50,9 +48,10 @@ module topvcoq_logic (input wire [12:0] analog_in, output wire [23:0] logic_out)
     .take_zero(take_zero),
     .take_ref(take_ref),
     .valid(valid),
+    .window(window),
     .dout(dout),
     .m(m)
   );
 
-  assign logic_out = {take_in, take_zero, take_ref, valid, dout, m};
+  assign logic_out = {take_in, take_zero, take_ref, valid, window, dout, m};
 endmodule

@@ -29,12 +29,19 @@ xpcasc_2 pbias pcasc tap_ref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1
 xpbias_off pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpcasc_off pcasc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* timer feed
+* internal nodes held while en is low
+xoff_ref tap_ref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoff_sink tap_sink en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* timer feed, eight units, so that the timer stays above 170 MHz at every corner
 xtimer_1 timer_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xtimer_2 timer_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xtimer_3 timer_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xtimer_4 timer_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xtimer_5 timer_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtimer_6 timer_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtimer_7 timer_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtimer_8 timer_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 cw_ibias ibias vss 10f $ wire load estimate
 cw_en en vss 5f $ wire load estimate

@@ -1,29 +1,52 @@
-.subckt ring p1 p2 p3 rail en vdd vss
-* stages
-* the n-wells sit on the rail, so the pmos devices see no body effect as the rail moves
-xstage_n1 p2 p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xstage_p1 p2 p1 rail rail sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ twice the nmos, so the rail stays near 0.8 to 1.1 V
-xstage_n2 p3 p2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xstage_p2 p3 p2 rail rail sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xstage_n3 p1 p3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xstage_p3 p1 p3 rail rail sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+.subckt ring p1 p2 p3 p1_b p2_b p3_b rail en vdd vss
+* enable
+xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrail_off rail en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ no mirror current reaches the rail while en is low, so it is held at ground
 
-* node loads
-* gate capacitance to vdd rather than mim: its share of the swing grows as the thresholds fall,
-* which cancels most of the rail's own spread and keeps the frequency within 1.2x over corners
-xload_1 vdd p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=2 as=0.38 ad=0.38 ps=3.18 pd=3.18 $ sets 190 MHz at 25 uA, tt
-xload_2 vdd p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=2 as=0.38 ad=0.38 ps=3.18 pd=3.18
-xload_3 vdd p3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=2 as=0.38 ad=0.38 ps=3.18 pd=3.18
+* stages, two inverters each, on the rail
+* the pmos length sets the rail's temperature coefficient: at l 0.2 the ring ran 1.41 times
+* faster at 85 C than at -40 C, at l 0.35 about 1.2 times
+xstage_n1 p2 p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xstage_p1 p2 p1 rail rail sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 as=0.638 ad=0.638 ps=4.98 pd=4.98
+xstage_n1_b p2_b p1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xstage_p1_b p2_b p1_b rail rail sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 as=0.638 ad=0.638 ps=4.98 pd=4.98
+xstage_n2 p3 p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xstage_p2 p3 p2 rail rail sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 as=0.638 ad=0.638 ps=4.98 pd=4.98
+xstage_n2_b p3_b p2_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xstage_p2_b p3_b p2_b rail rail sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 as=0.638 ad=0.638 ps=4.98 pd=4.98
+xstage_n3 p1 p3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xstage_p3 p1 p3 rail rail sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 as=0.638 ad=0.638 ps=4.98 pd=4.98
+xstage_n3_b p1_b p3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xstage_p3_b p1_b p3_b rail rail sky130_fd_pr__pfet_01v8 w=2.2 l=0.35 as=0.638 ad=0.638 ps=4.98 pd=4.98
 
-* stop
-xstop_inv_p stop en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xstop_inv_n stop en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xstop p1 stop vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds p1 low while en is low
-xstop_dummy_2 p2 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same drain load on every node
-xstop_dummy_3 p3 vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* latches that hold each pair in antiphase
+* half the stage strength, so that the ring still runs at 3 uA
+xlatch_n1 p1 p1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xlatch_p1 p1 p1_b rail rail sky130_fd_pr__pfet_01v8 w=0.64 l=0.35 as=0.186 ad=0.186 ps=1.86 pd=1.86
+xlatch_n1_b p1_b p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xlatch_p1_b p1_b p1 rail rail sky130_fd_pr__pfet_01v8 w=0.64 l=0.35 as=0.186 ad=0.186 ps=1.86 pd=1.86
+xlatch_n2 p2 p2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xlatch_p2 p2 p2_b rail rail sky130_fd_pr__pfet_01v8 w=0.64 l=0.35 as=0.186 ad=0.186 ps=1.86 pd=1.86
+xlatch_n2_b p2_b p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xlatch_p2_b p2_b p2 rail rail sky130_fd_pr__pfet_01v8 w=0.64 l=0.35 as=0.186 ad=0.186 ps=1.86 pd=1.86
+xlatch_n3 p3 p3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xlatch_p3 p3 p3_b rail rail sky130_fd_pr__pfet_01v8 w=0.64 l=0.35 as=0.186 ad=0.186 ps=1.86 pd=1.86
+xlatch_n3_b p3_b p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xlatch_p3_b p3_b p3 rail rail sky130_fd_pr__pfet_01v8 w=0.64 l=0.35 as=0.186 ad=0.186 ps=1.86 pd=1.86
 
-cw_p1 p1 vss 3f $ wire load estimate
-cw_p2 p2 vss 3f $ wire load estimate
-cw_p3 p3 vss 3f $ wire load estimate
-cw_rail rail vss 10f $ wire load estimate
+* stop, every node low while en is low
+xstop_1 p1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstop_2 p2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstop_3 p3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstop_1_b p1_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstop_2_b p2_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xstop_3_b p3_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* start kick
+* the pair p1, p1_b carries equal gate loads, but p1_b's sits on en, whose rising edge lifts
+* p1_b above p1 so that the ring starts in its antiphase mode; en is static once running
+xkick_1 vdd p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xkick_1_b en p1_b en en sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 .ends

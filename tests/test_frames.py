@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.frames import clock_edges, conversions, group, held_m
+from measure.frames import Conversion, clock_edges, conversions, group, held_m, window_of, windows
 from measure.waves import Signal
 
 PERIOD = 200e-9
@@ -126,3 +126,104 @@ def test_short_group_fails_in_either_place():
         with pytest.raises(ValueError, match="'b': 3"):
             group(items, key=lambda item: item[0])
     assert len(group(short, key=lambda item: item[0], count=3)["b"]) == 3
+
+
+# windows
+
+TIMER = 5.5 * NS
+LAG = 4e-12
+
+
+def timer(name, first, cycles=80):
+    """A timer output that rises every TIMER from first and falls a fifth of a period later."""
+    changes = []
+    for cycle in range(cycles):
+        changes += [(first + cycle * TIMER, "1"), (first + cycle * TIMER + 0.2 * TIMER, "0")]
+    return wire(name, changes)
+
+
+def marked(pulses, timer_first=3 * NS):
+    """d_t1 and d_t1_b, with d_window high LAG after the timer edges numbered in half cycles."""
+    changes = []
+    for rise, fall in pulses:
+        changes += [(timer_first + rise * TIMER / 2 + LAG, "1"), (timer_first + fall * TIMER / 2 + LAG, "0")]
+    return {"d_t1": timer("d_t1", timer_first), "d_t1_b": timer("d_t1_b", timer_first + TIMER / 2),
+            "d_window": wire("d_window", changes)}
+
+
+def test_windows_start_two_timer_cycles_before_their_marks():
+    # an odd start and an even stop, then the reverse, 45 half cycles long
+    found = windows(marked([(9, 54), (70, 115)]))
+    assert len(found) == 2
+    first, second = found
+    assert first.rise == pytest.approx(3 * NS + 9 * TIMER / 2 + LAG, abs=1e-15)
+    assert first.start == pytest.approx(3 * NS + 9 * TIMER / 2 - 2 * TIMER, abs=1e-15)
+    assert first.stop == pytest.approx(3 * NS + 54 * TIMER / 2 - 2 * TIMER, abs=1e-15)
+    assert second.start == pytest.approx(3 * NS + 70 * TIMER / 2 - 2 * TIMER, abs=1e-15)
+    for frame in found:
+        assert frame.marked == pytest.approx(45 * TIMER / 2, abs=1e-15)
+        assert frame.length == pytest.approx(45 * TIMER / 2, abs=1e-15)
+
+
+def test_window_lengths_follow_each_edge():
+    short, long = windows(marked([(9, 50), (60, 111)]))
+    assert (short.marked / TIMER, long.marked / TIMER) == pytest.approx((20.5, 25.5), rel=1e-9)
+    assert (short.length / TIMER, long.length / TIMER) == pytest.approx((20.5, 25.5), rel=1e-9)
+
+
+def test_unfinished_last_window_and_leading_fall_are_left_out():
+    waves = marked([(9, 54), (70, 115)])
+    waves["d_window"] = wire("d_window", [(2 * NS, "0"), *zip(waves["d_window"].times[1:], waves["d_window"].values[1:]),
+                                          (3 * NS + 130 * TIMER / 2 + LAG, "1")], initial="1")
+    assert [round(frame.marked / TIMER, 6) for frame in windows(waves)] == [22.5, 22.5]
+
+
+def test_window_off_a_rising_timer_edge_fails():
+    # on a falling edge of d_t1, a fifth of a period after its rise
+    waves = marked([(9, 54)])
+    window = waves["d_window"]
+    moved = window.times.copy()
+    moved[2] = 3 * NS + 27 * TIMER + 0.2 * TIMER + LAG
+    waves["d_window"] = Signal("d_window", moved, window.values)
+    with pytest.raises(ValueError, match="does not follow exactly one rising edge"):
+        windows(waves)
+
+    # or too late after a rising edge
+    moved = window.times.copy()
+    moved[1] += 60e-12
+    waves["d_window"] = Signal("d_window", moved, window.values)
+    with pytest.raises(ValueError, match="does not follow exactly one rising edge"):
+        windows(waves)
+
+
+def test_window_too_early_fails():
+    with pytest.raises(ValueError, match="fewer than two d_t1_b cycles"):
+        windows(marked([(3, 50)]))
+    with pytest.raises(ValueError, match="fewer than two d_t1 cycles"):
+        windows(marked([(2, 50)]))
+
+
+def test_missing_window_or_timer_fails():
+    with pytest.raises(ValueError, match="no complete window"):
+        windows(marked([]))
+    for name in ("d_window", "d_t1", "d_t1_b"):
+        waves = marked([(9, 54)])
+        del waves[name]
+        with pytest.raises(KeyError, match=name):
+            windows(waves)
+
+
+def test_window_of_a_conversion_is_the_last_to_close_before_its_result():
+    frames = windows(marked([(9, 54), (80, 125)]))
+    late = Conversion(sample=40 * NS, valid=3 * NS + 135 * TIMER / 2, dout=1, mode=0)
+    assert window_of(frames, late) == frames[1]
+    early = Conversion(sample=0.0, valid=3 * NS + 60 * TIMER / 2, dout=1, mode=0)
+    assert window_of(frames, early) == frames[0]
+
+
+def test_conversion_without_its_window_fails():
+    frames = windows(marked([(9, 54), (80, 125)]))
+    with pytest.raises(ValueError, match="has no window after its sample"):
+        window_of(frames, Conversion(sample=40 * NS, valid=3 * NS + 100 * TIMER / 2, dout=1, mode=0))
+    with pytest.raises(ValueError, match="has no window after its sample"):
+        window_of(frames, Conversion(sample=0.0, valid=3 * NS + 40 * TIMER / 2, dout=1, mode=0))
