@@ -2,13 +2,16 @@
 PYTHON ?= python3
 CONFIG := signoff/topvcoq.toml
 CORNER ?= tt
-BENCHES := conversion code linearity settling noise startup track intersymbol ring_block bias_block
+BENCHES := conversion enable_phase code linearity settling noise startup track intersymbol ring_block bias_block
 CORNERS := tt,ss_1v62_m40,ss_1v98_85,ff_1v62_m40,ff_1v98_85
+CROSSINGS := sf_1v62_m40,fs_1v62_m40,sf_1v98_85,fs_1v98_85,ss_lowrc_1v62_m40,ss_lowrc_1v98_85,ff_highrc_1v62_m40,ff_highrc_1v98_85
 VVP := build/logic/topvcoq_logic.vvp
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: setup logic test signoff lock $(BENCHES) sweep-ring sweep-track sweep-mismatch sweep-enable plots cpu-times clean
+.PHONY: setup logic layout layout-png test signoff lock $(BENCHES) deviation
+.PHONY: sweep-ring sweep-track sweep-mismatch sweep-enable sweep-crossings plots cpu-times clean
 
-setup: logic
+setup: logic layout
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
 logic: $(VVP)
@@ -16,6 +19,15 @@ logic: $(VVP)
 $(VVP): $(wildcard rtl/*.sv)
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ $^
+
+# the drawn core, and its picture for the documents
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	$(MAGIC) layout/vco_core.tcl
+
+layout-png: build/layout/vco_core.gds
+	klayout -zz -r layout/vco_core_png.py -rd gds=$< -rd png=doc/images/vco_core_layout.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +46,9 @@ lock:
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+deviation: setup
+	signoff sim signoff/vco_core.toml deviation --corner $(CORNER)
+
 # sweeps that CI does not run; their results are recorded in doc/sweeps.rst
 sweep-ring: setup
 	signoff sim $(CONFIG) ring_block --corner $(CORNERS)
@@ -45,9 +60,16 @@ sweep-mismatch: setup
 	signoff sim $(CONFIG) code --corner tt --samples 30
 
 sweep-enable: setup
-	signoff sim $(CONFIG) conversion --corner $(CORNERS) --at en_lead=1e-9,25e-9,100e-9,175e-9
+	signoff sim $(CONFIG) enable_phase --corner $(CORNERS) --at en_lead=1e-9,25e-9,100e-9,175e-9
 
-# plots of the main curves from the last runs of linearity, settling and startup at tt
+# each block's shortest bench at the crossings of the specification's ranges, and the whole
+# circuit at a supply between the locked ones
+sweep-crossings: setup
+	signoff sim sweeps/crossings.toml bias_block track ring_block settling linearity startup \
+	  --corner $(CROSSINGS) --out build/signoff/crossings
+	signoff sim sweeps/crossings.toml conversion code --corner tt_1v74_27 --out build/signoff/crossings-1v74
+
+# plots of the main curves from the last runs of linearity, settling and startup
 plots:
 	$(PYTHON) -m measure.plots build/signoff doc/images
 

@@ -11,15 +11,30 @@ xsampler inp inn refp refn hold_p hold_n take_in take_zero take_ref vdd vss samp
 xcore hold_p hold_n nbias pbias pcasc en p1 p2 p3 p1_b p2_b p3_b n1 n2 n3 n1_b n2_b n3_b
 + rail_p rail_n vdd vss vco_core
 
+* core ring nodes to their phase buffers, outside the drawn core
+cw_p1 p1 vss 2f $ wire load estimate
+cw_p2 p2 vss 2f $ wire load estimate
+cw_p3 p3 vss 2f $ wire load estimate
+cw_p1_b p1_b vss 2f $ wire load estimate
+cw_p2_b p2_b vss 2f $ wire load estimate
+cw_p3_b p3_b vss 2f $ wire load estimate
+cw_n1 n1 vss 2f $ wire load estimate
+cw_n2 n2 vss 2f $ wire load estimate
+cw_n3 n3 vss 2f $ wire load estimate
+cw_n1_b n1_b vss 2f $ wire load estimate
+cw_n2_b n2_b vss 2f $ wire load estimate
+cw_n3_b n3_b vss 2f $ wire load estimate
+
 * timer ring, a replica of the quantizer rings at their zero-input current
 * it is not drawn with the core, so its nodes carry the wiring that the drawn rings show
+* and the route to their buffers
 xring_t t1 t2 t3 t1_b t2_b t3_b rail_t en vdd vss ring
-cw_t1 t1 vss 6f $ wire load estimate
-cw_t2 t2 vss 6f $ wire load estimate
-cw_t3 t3 vss 6f $ wire load estimate
-cw_t1_b t1_b vss 6f $ wire load estimate
-cw_t2_b t2_b vss 6f $ wire load estimate
-cw_t3_b t3_b vss 6f $ wire load estimate
+cw_t1 t1 vss 8f $ wire load estimate
+cw_t2 t2 vss 8f $ wire load estimate
+cw_t3 t3 vss 8f $ wire load estimate
+cw_t1_b t1_b vss 8f $ wire load estimate
+cw_t2_b t2_b vss 8f $ wire load estimate
+cw_t3_b t3_b vss 8f $ wire load estimate
 cw_rail_t rail_t vss 10f $ wire load estimate
 
 * phase buffers

@@ -16,8 +16,8 @@ xtail_n source_n nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 as=4.64 ad=
 * l 0.5 holds the mirror ratio within 5% from 1.62 to 1.98 V, where l 0.25 moved it by 40%
 xload_p load_p load_p vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 as=14.5 ad=14.5 ps=205.8 pd=205.8
 xload_n load_n load_n vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 as=14.5 ad=14.5 ps=205.8 pd=205.8
-xmirror_p out_p load_p vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 as=29 ad=29 ps=411.6 pd=411.6 $ twice the load current
-xmirror_n out_n load_n vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 as=29 ad=29 ps=411.6 pd=411.6
+xmirror_p out_p load_p vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=22 as=31.9 ad=31.9 ps=452.8 pd=452.8 $ 2.2 times the load current
+xmirror_n out_n load_n vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=22 as=31.9 ad=31.9 ps=452.8 pd=452.8
 
 * shunt sources, three units (15 uA) each
 xshunt_p shunt_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74
@@ -25,12 +25,12 @@ xshunt_n shunt_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 as=3.48 ad=
 xshunt_casc_p load_p pcasc shunt_p vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74
 xshunt_casc_n load_n pcasc shunt_n vdd sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74
 
-* ring-side sinks, 1.2 units (12 uA) each
-* the ring gets about 2 x 25 - 12 = 38 uA at zero input, less at 1.62 V, where the mirrors sit
+* ring-side sinks, 1.3 units (13 uA) each
+* the ring gets about 2.2 x 25 - 13 = 42 uA at zero input, less at 1.62 V, where the mirrors sit
 * 0.3 V from vdd; the sink keeps the lower ring above 6 uA at full scale at ff, -40 C, where the
 * low-resistance corner modulates the rings most
-xsink_p out_p nbias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 as=1.39 ad=1.39 ps=10.18 pd=10.18
-xsink_n out_n nbias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=2 as=1.39 ad=1.39 ps=10.18 pd=10.18
+xsink_p out_p nbias vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=2 as=1.51 ad=1.51 ps=10.98 pd=10.98
+xsink_n out_n nbias vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=2 as=1.51 ad=1.51 ps=10.98 pd=10.98
 
 * off state
 * with en low every bias line is off, so these pull the floating nodes to vdd: the pair
