@@ -29,15 +29,19 @@ rrefp refp_src refp 200
 rrefn refn_src refn 200
 
 xdut inp inn refp refn ibias en take_in take_zero take_ref
-+ ph_p1 ph_p2 ph_p3 ph_n1 ph_n2 ph_n3 ph_t1 ph_t2 ph_t3 vdd 0 topvcoq
++ ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b
++ ph_t1 ph_t2 ph_t3 ph_t1_b ph_t2_b ph_t3_b vdd 0 topvcoq
+
+* a relative tolerance of 5e-3 halves the run time; its effect on frequencies and counts was
+* measured against tighter runs and is given in the design notes
+.options reltol=5e-3
 
 .control
 save diff
 tran 1n 4650n
-eprvcd d_en d_clk d_mode1 d_mode0 d_p1 d_p2 d_p3 d_n1 d_n2 d_n3 d_t1 d_t2 d_t3
-+ d_take_in d_take_zero d_take_ref d_valid
-+ d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
-+ d_m9 d_m8 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 > frames.vcd
+eprvcd d_clk d_mode1 d_mode0 d_valid
++ d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b
++ d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 > frames.vcd
 set wr_singlescale
 set wr_vecnames
 linearize diff

@@ -34,6 +34,10 @@ xdut inp inn refp refn ibias en take_in take_zero take_ref
 + ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b
 + ph_t1 ph_t2 ph_t3 ph_t1_b ph_t2_b ph_t3_b vdd 0 topvcoq
 
+* a relative tolerance of 5e-3 halves the run time; its effect on frequencies and counts was
+* measured against tighter runs and is given in the design notes
+.options reltol=5e-3
+
 .control
 save vdd i(vdd) diff
 tran 1n 2850n

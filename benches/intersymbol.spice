@@ -3,8 +3,9 @@ inter-symbol interference of the whole circuit: full-scale steps every frame and
 .include logic.inc
 
 * samples 1000 to 1600 ns at +125 mV and 1800 to 2400 ns at -125 mV set the steady counts,
-* samples 2600 to 4000 ns alternate between them, 4200 and 4400 ns are at +187.5 mV
-* and 4600 and 4800 ns at -187.5 mV; the input changes at falling clock edges
+* samples 2600 to 4000 ns alternate between them, and the input changes at falling clock edges
+* two samples each at +187.5 mV, back at +125 mV, at -187.5 mV and back at -125 mV (4200 to 5600 ns),
+* so that a ring that may have stopped restarts at its lowest in-range current
 .param en_lead=50n
 
 vdd vdd 0 {vdd}
@@ -21,7 +22,8 @@ vdiff diff 0 pwl 0 0.125 1700n 0.125 1700.1n -0.125 2500n -0.125
 + 2900.1n 0.125 3100n 0.125 3100.1n -0.125 3300n -0.125
 + 3300.1n 0.125 3500n 0.125 3500.1n -0.125 3700n -0.125
 + 3700.1n 0.125 3900n 0.125 3900.1n -0.125 4100n -0.125
-+ 4100.1n 0.1875 4500n 0.1875 4500.1n -0.1875
++ 4100.1n 0.1875 4500n 0.1875 4500.1n 0.125 4900n 0.125
++ 4900.1n -0.1875 5300n -0.1875 5300.1n -0.125
 vcm cm 0 1.1
 einp inp_src cm diff 0 0.5
 einn cm inn_src diff 0 0.5
@@ -33,15 +35,19 @@ rrefp refp_src refp 200
 rrefn refn_src refn 200
 
 xdut inp inn refp refn ibias en take_in take_zero take_ref
-+ ph_p1 ph_p2 ph_p3 ph_n1 ph_n2 ph_n3 ph_t1 ph_t2 ph_t3 vdd 0 topvcoq
++ ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b
++ ph_t1 ph_t2 ph_t3 ph_t1_b ph_t2_b ph_t3_b vdd 0 topvcoq
+
+* a relative tolerance of 5e-3 halves the run time; its effect on frequencies and counts was
+* measured against tighter runs and is given in the design notes
+.options reltol=5e-3
 
 .control
 save diff
-tran 1n 5050n
-eprvcd d_en d_clk d_mode1 d_mode0 d_p1 d_p2 d_p3 d_n1 d_n2 d_n3 d_t1 d_t2 d_t3
-+ d_take_in d_take_zero d_take_ref d_valid
-+ d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0
-+ d_m9 d_m8 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 > frames.vcd
+tran 1n 5850n
+eprvcd d_clk d_mode1 d_mode0 d_valid
++ d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b
++ d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 > frames.vcd
 set wr_singlescale
 set wr_vecnames
 linearize diff

@@ -47,22 +47,46 @@ vtake_ref take_ref 0 0
 xbias ibias en nbias pbias pcasc timer_feed vdd 0 bias
 rtimer timer_feed 0 40k
 xsampler inp inn refp refn hold_p hold_n take_in take_zero take_ref vdd 0 sampler
-xcore hold_p hold_n nbias pbias pcasc en p1 p2 p3 n1 n2 n3 rail_p rail_n vdd 0 vco_core
-xbuf_p1 p1 ph_p1 rail_p vdd 0 phase_buffer
-xbuf_p2 p2 ph_p2 rail_p vdd 0 phase_buffer
-xbuf_p3 p3 ph_p3 rail_p vdd 0 phase_buffer
-xbuf_n1 n1 ph_n1 rail_n vdd 0 phase_buffer
-xbuf_n2 n2 ph_n2 rail_n vdd 0 phase_buffer
-xbuf_n3 n3 ph_n3 rail_n vdd 0 phase_buffer
-cpin_p1 ph_p1 0 45f
-cpin_p2 ph_p2 0 45f
-cpin_p3 ph_p3 0 45f
-cpin_n1 ph_n1 0 45f
-cpin_n2 ph_n2 0 45f
-cpin_n3 ph_n3 0 45f
+xcore hold_p hold_n nbias pbias pcasc en p1 p2 p3 p1_b p2_b p3_b n1 n2 n3 n1_b n2_b n3_b
++ rail_p rail_n vdd 0 vco_core
+xbuf_p1 p1 p1_b ph_p1 ph_p1_b en vdd 0 phase_buffer
+xbuf_p2 p2 p2_b ph_p2 ph_p2_b en vdd 0 phase_buffer
+xbuf_p3 p3 p3_b ph_p3 ph_p3_b en vdd 0 phase_buffer
+xbuf_n1 n1 n1_b ph_n1 ph_n1_b en vdd 0 phase_buffer
+xbuf_n2 n2 n2_b ph_n2 ph_n2_b en vdd 0 phase_buffer
+xbuf_n3 n3 n3_b ph_n3 ph_n3_b en vdd 0 phase_buffer
+
+* route from the core's ring nodes to their buffers, as in the top level
+cw_p1 p1 0 2f
+cw_p2 p2 0 2f
+cw_p3 p3 0 2f
+cw_p1_b p1_b 0 2f
+cw_p2_b p2_b 0 2f
+cw_p3_b p3_b 0 2f
+cw_n1 n1 0 2f
+cw_n2 n2 0 2f
+cw_n3 n3 0 2f
+cw_n1_b n1_b 0 2f
+cw_n2_b n2_b 0 2f
+cw_n3_b n3_b 0 2f
+
+* counter clock pins
+cpin_p1 ph_p1 0 25f
+cpin_p2 ph_p2 0 25f
+cpin_p3 ph_p3 0 25f
+cpin_p1_b ph_p1_b 0 25f
+cpin_p2_b ph_p2_b 0 25f
+cpin_p3_b ph_p3_b 0 25f
+cpin_n1 ph_n1 0 25f
+cpin_n2 ph_n2 0 25f
+cpin_n3 ph_n3 0 25f
+cpin_n1_b ph_n1_b 0 25f
+cpin_n2_b ph_n2_b 0 25f
+cpin_n3_b ph_n3_b 0 25f
 
 .model edge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-aedge [ph_p1 ph_p2 ph_p3 ph_n1 ph_n2 ph_n3] [d_p1 d_p2 d_p3 d_n1 d_n2 d_n3] edge
+aedge [ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b]
++ [d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b] edge
 
 .control
 save diff xcore.xgm.load_p xcore.xgm.load_n xcore.xgm.source_p xcore.xgm.source_n
@@ -76,7 +100,7 @@ meas tran tail_n_min min v(xcore.xgm.source_n) from=100n to=2950n
 let pair_vds_min_mv = 500*(pair_p_min+pair_n_min-abs(pair_p_min-pair_n_min))
 let tail_vds_min_mv = 500*(tail_p_min+tail_n_min-abs(tail_p_min-tail_n_min))
 print pair_vds_min_mv tail_vds_min_mv
-eprvcd d_p1 d_p2 d_p3 d_n1 d_n2 d_n3 > rings.vcd
+eprvcd d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b > rings.vcd
 set wr_singlescale
 set wr_vecnames
 linearize diff

@@ -7,12 +7,14 @@ ven en 0 pwl 0 0 5n 0 5.1n {vdd}
 irail vdd rail 4u
 
 xring p1 p2 p3 p1_b p2_b p3_b rail en vdd 0 ring
-cw_1 p1 0 6f
-cw_2 p2 0 6f
-cw_3 p3 0 6f
-cw_1_b p1_b 0 6f
-cw_2_b p2_b 0 6f
-cw_3_b p3_b 0 6f
+
+* wiring of a ring node inside the drawn core and out to its buffer, as for the timer ring
+cw_1 p1 0 8f
+cw_2 p2 0 8f
+cw_3 p3 0 8f
+cw_1_b p1_b 0 8f
+cw_2_b p2_b 0 8f
+cw_3_b p3_b 0 8f
 cw_rail rail 0 10f
 xbuf_1 p1 p1_b ph1 ph1_b en vdd 0 phase_buffer
 xbuf_2 p2 p2_b ph2 ph2_b en vdd 0 phase_buffer

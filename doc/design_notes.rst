@@ -1,13 +1,87 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor cut was designed, with its cause and the fix
-that was taken. The figures in these notes come from the design-time ngspice runs of each block on
-its schematic, made when the failure was met; the sign-off figures of the finished cut are in the
-README and the datasheet.
+Each entry is a failure met while the quantizer was designed, with its cause and the fix that was
+taken. The figures in these notes come from the design-time ngspice runs of each block, made when
+the failure was met, on its schematic unless an entry names the extracted core; the sign-off figures
+of the finished design are in the README and the datasheet. The second cut (the differential rings,
+their buffers, the retuned frequency plan and the drawn core) is described first.
 
-Ring oscillator and phase buffer
---------------------------------
+Rings and phase buffers, second cut
+-----------------------------------
+
+**Phase steps alternating short and long.** The first ring fed its three inverters from the rail,
+so a node fell through an NMOS with the whole rail on its gate and rose through a PMOS with the
+same drive but a different threshold. Its six steps alternated near 0.4 and 1.3 ns. Sizing cannot
+balance them over the current range, because at low current both devices run in weak inversion,
+where the ratio of their currents follows the difference of their thresholds exponentially. A ring
+starved on both sides from mirrored currents was tried next: its steps still differed by 1.18 to
+1.43 over tt, ss, ff, sf and fs between 8 and 50 uA, and it stopped gaining frequency above about
+180 MHz at ss, 1.62 V. The ring is now pseudo-differential: each stage has an inverter for each
+side and a weak latch that holds the two sides in antiphase, and the counters take only rising
+edges of the six buffered outputs. The rising edges of the two sides are half a cycle apart by
+symmetry, so the six steps are equal whatever the rise and fall times. The ring block run gives a
+largest step of 1.021 to 1.027 times the mean from 4 to 64 uA at the five corners, the small
+excess coming from the start kick on the first pair.
+
+**Steps spread by mismatch at low current.** With every ring device at minimum length the largest
+of the six steps reached 1.58 times the mean at 5 uA in six mismatch samples at tt. Lengths of
+0.3 um brought it to 1.09, and the final sizes (nmos 1/0.15, pmos 2.2/0.35, latch 0.42/0.2 and
+0.64/0.35) give 1.09 to 1.13 at 4 uA over six samples.
+
+**Ring frequency 1.41 times higher at 85 C than at -40 C.** The charge a rail-fed ring moves per
+cycle fell with temperature faster than its rail did when the pmos devices were 0.2 um long. The
+ratio at 25 uA is 1.23 at 0.3 um, 1.16 at 0.4 um and 1.12 at 0.5 um; 0.35 um is the compromise
+with the rail's height, which the mirrors must leave room for at 1.62 V.
+
+**A single buffered output per phase could not keep its duty.** Taking each phase from one side of
+the level shift gave steps of 1.08, 1.36 and 1.69 times the mean at 8, 25 and 50 uA at tt, because
+the shift's pull-down edge is fast and its limited pull-up slow. The buffer now gives both sides,
+each through one inverter, and only the fast edge of each side is counted.
+
+**Level shift stuck at low rail.** The shift is a cross-coupled pair with long, weak pull-ups that
+the ring node must overpower with only the rail on its gate. With a 0.6/0.15 pull-down it stuck at
+4 uA at ff, 85 C. With 1/0.15 and 0.42/0.75 pull-ups it toggles down to 3 uA there (a rail of 0.8 V)
+and sticks at 2 uA, below the lowest current the lower ring reaches in range. Longer pull-ups
+(0.9 um) would reach further down but shortened the low pulse at ss, -40 C to 0.50 ns at 64 uA,
+below the flip-flops' minimum clock pulse.
+
+**Rings that start in phase.** The stop devices hold all six nodes low with en low, so the two sides
+of a ring start from the same state and a noiseless simulation can keep them in phase. The first
+pair's two nodes carry equal pmos gate loads, but p1_b's sits on en, whose rising edge lifts p1_b
+above p1 so that the latch starts the ring in antiphase.
+
+**Count span 221 at ss, 1.62 V, -40 C.** The first differential ring with the old transconductor
+(mirror ratio 1.4, 10 uA sink) gave spans of 221 to 306 over the corners. Two causes were found.
+The ring's rail sits near 1.3 V at 1.62 V, so the ring mirrors are left 0.3 V and give about 15% less
+current than at 1.98 V; and the lower ring's current at full scale limits the modulation depth at
+ff, -40 C, the low-resistance corner. The mirrors now copy 2.2 times the load current, the sinks
+take 13 uA, and the degeneration is 2.8 kohm a side: the schematic core with 8 fF of wiring on each
+ring node spans 305 at ss_1v62_m40 with its upper ring at 372 MHz at ff_1v98_85 and its lower ring
+above 6.7 uA at ff_1v62_m40. Longer loads and mirrors (L 0.75) were tried against the mirror
+squeeze, but they took the input pair's margin at ss, -40 C from 105 to 47 mV and lost span.
+
+**Ring wiring halved the frequency.** The first drawn core ran the ring nodes along channel tracks
+across the whole core, so each carried 4 fF to ground and 14 to 18 fF of coupling, and the extracted
+deviation read 38 to 54 MHz against the 85 MHz row. The rings are now six tiles, one node pair each,
+with short local links, and each node carries 4.4 to 4.9 fF.
+
+**Rings P and N locked together.** In that compact layout, with P and N tiles interleaved and their
+links on neighbouring tracks, 4.9 fF of coupling between P and N nodes locked the two rings: at tt
+the extracted core gave the same frequency in both rings at +0.5 and +1 mV, a dead zone of about
+1.5 LSB either side of zero, while the schematic gave 2.1 MHz per mV. Removing the coupling between
+the rings' nodes from the extracted netlist removed the locking; removing the 10.8 fF between the
+two rails did not.
+
+**Simulation time.** With three inverters in each buffer output a whole-circuit run took about 500 s
+of CPU per simulated microsecond at tt, five times the first cut. Any XSPICE bridge in a deck nearly
+triples the simulator's time points, so the buffers now have one inverter a side, and the
+whole-circuit decks run at a relative tolerance of 5e-3. In a 400 ns run at tt a ring read
+377.63 MHz at 1e-4, 378.58 MHz at 1e-3 and 378.98 MHz at 5e-3, in 149, 90 and 39 s; at 7e-3 the error
+jumped to 2.7%.
+
+Ring oscillator and phase buffer, first cut
+-------------------------------------------
 
 **Frequency spread of 1.57 between corners.** The first ring loaded each node with a
 cap_mim_m3_1 of about 30 fF. At a fixed rail current of 25 uA it ran at 133 MHz at ss, 1.62 V,
@@ -93,7 +167,7 @@ from Akima curves that are local to each edge.
 
 **First linearity point taken during start-up.** The first of the 17 levels began with the rings,
 so its window held the bias start-up and read 80 MHz for a ring that settles at 61 MHz. The first
-level is now 300 ns long and its window starts 250 ns after the run.
+level is now 400 ns long and its window starts 250 ns after the run.
 
 **A parameter named ln.** A deck parameter named ``ln`` broke every transistor model, because the
 kit's models call the built-in function ``ln``.

@@ -3,7 +3,7 @@ import numpy as np
 from measure.bench import report, run_folder
 from measure.code import calibrated_code, code_error_lsb
 from measure.frames import conversions, group
-from measure.rings import ring_frequency
+from measure.rings import ring_frequency, ring_outputs
 from measure.waves import read_vcd, read_wrdata
 
 NORMAL, ZERO, REFERENCE = 0, 1, 2
@@ -37,7 +37,7 @@ def main():
     report("count_fs", count_fs)
 
     # an analog quantity beside the counts, so that mismatch samples differ even where counts agree
-    rings = {name: [waves[f"d_{name}{phase}"] for phase in (1, 2, 3)] for name in ("p", "n")}
+    rings = {name: ring_outputs(waves, name) for name in ("p", "n")}
     last = groups["+62.5 mV"][-1]
     span = (last.sample + 30e-9, last.sample + 140e-9)
     report("fdiff_62_mhz", (ring_frequency(rings["p"], *span) - ring_frequency(rings["n"], *span)) / 1e6)

@@ -3,7 +3,7 @@ import numpy as np
 from measure.bench import report, run_folder
 from measure.frames import conversions
 from measure.plateaus import plateaus
-from measure.rings import ring_frequency
+from measure.rings import ring_frequency, ring_outputs
 from measure.waves import read_vcd, read_wrdata
 
 FULL_SCALE = 0.125
@@ -22,22 +22,30 @@ def main():
                 return level, stop - start
         raise SystemExit(f"the sample at {conversion.sample:.4g} s lies on an input edge")
 
+    # every in-range conversion after the first over-range one is a recovery
     steady = {+1: [], -1: []}
     alternating = []
     overrange = {+1: [], -1: []}
+    recovery = {+1: [], -1: []}
     for conversion in conversions(waves):
         level, length = stretch_of(conversion)
         sign = 1 if level > 0 else -1
-        if abs(abs(level) - FULL_SCALE) < 1e-3:
-            (steady[sign] if length > STEADY else alternating).append((sign, conversion))
-        elif abs(level) > FULL_SCALE * 1.2:
+        if abs(level) > FULL_SCALE * 1.2:
             overrange[sign].append(conversion.dout)
+        elif abs(abs(level) - FULL_SCALE) < 1e-3:
+            if overrange[1] or overrange[-1]:
+                recovery[sign].append(conversion.dout)
+            elif length > STEADY:
+                steady[sign].append(conversion)
+            else:
+                alternating.append((sign, conversion))
     for name, found, needed in (("steady +", steady[1], 4), ("steady -", steady[-1], 4), ("alternating", alternating, 6),
-                                ("overrange +", overrange[1], 2), ("overrange -", overrange[-1], 2)):
+                                ("overrange +", overrange[1], 2), ("overrange -", overrange[-1], 2),
+                                ("recovery +", recovery[1], 2), ("recovery -", recovery[-1], 2)):
         if len(found) < needed:
             raise SystemExit(f"{len(found)} conversions in {name}, {needed} needed")
 
-    reference = {sign: float(np.mean([c.dout for _, c in steady[sign][-4:]])) for sign in (1, -1)}
+    reference = {sign: float(np.mean([c.dout for c in steady[sign][-4:]])) for sign in (1, -1)}
     worst = max(abs(c.dout - reference[sign]) for sign, c in alternating)
     report("isi_counts", worst)
     means = [abs(np.mean([c.dout for s, c in alternating if s == sign]) - reference[sign]) for sign in (1, -1)]
@@ -45,8 +53,9 @@ def main():
     report("steady_positive", reference[1])
     report("steady_negative", reference[-1])
     report("overrange_counts", min(np.mean(overrange[1]) - reference[1], reference[-1] - np.mean(overrange[-1])))
+    report("recovery_counts", max(abs(dout - reference[sign]) for sign in (1, -1) for dout in recovery[sign]))
 
-    rings = {name: [waves[f"d_{name}{phase}"] for phase in (1, 2, 3)] for name in ("p", "n")}
+    rings = {name: ring_outputs(waves, name) for name in ("p", "n")}
     last = alternating[-1][1]
     span = (last.sample + 30e-9, last.sample + 140e-9)
     report("fdiff_last_mhz", (ring_frequency(rings["p"], *span) - ring_frequency(rings["n"], *span)) / 1e6)

@@ -1,7 +1,7 @@
 from measure.bench import report, run_folder
 from measure.linearity import nonlinearity_pct
 from measure.plateaus import plateaus
-from measure.rings import ring_frequency
+from measure.rings import ring_frequency, ring_outputs
 from measure.waves import read_vcd, read_wrdata
 
 LEVELS = 17
@@ -18,7 +18,7 @@ def main():
     if len(found) != LEVELS:
         raise SystemExit(f"the input held {len(found)} levels, not {LEVELS}")
 
-    rings = {name: [waves[f"d_{name}{phase}"] for phase in (1, 2, 3)] for name in ("p", "n")}
+    rings = {name: ring_outputs(waves, name) for name in ("p", "n")}
     inputs, differences = [], []
     for level, start, stop in found:
         start = max(start, STARTED)

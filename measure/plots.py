@@ -11,7 +11,8 @@ import numpy as np
 
 from measure.linearity_bench import STARTED
 from measure.plateaus import plateaus
-from measure.rings import mean_frequency, ring_frequency
+from measure.rings import mean_frequency, ring_frequency, ring_outputs
+from measure.startup import starts_of
 from measure.waves import edges, read_vcd, read_wrdata
 
 
@@ -24,7 +25,7 @@ def run_of(root, bench, corner):
 
 
 def rings_of(waves, names=("p", "n")):
-    return {name: [waves[f"d_{name}{phase}"] for phase in (1, 2, 3)] for name in names}
+    return {name: ring_outputs(waves, name) for name in names}
 
 
 def linearity(root, corners, output):
@@ -80,11 +81,13 @@ def settling(root, corners, output):
 def startup(root, corner, output):
     folder = run_of(root, "startup", corner)
     waves = read_vcd(folder / "startup.vcd")
-    enabled = edges(waves["d_en"], rising=True)[0]
+    enabled, disabled, restarted = starts_of(waves)
     figure, axis = plt.subplots(figsize=(5, 3))
-    for name in ("p", "n", "t"):
-        rising = edges(waves[f"d_{name}1"], rising=True, start=enabled)
-        axis.plot((rising[1:] - enabled) * 1e9, 1e-6 / np.diff(rising), marker=".", label=f"ring {name}")
+    for start, stop, style, state in ((enabled, disabled, "-", "power-up"), (restarted, None, "--", "restart")):
+        for name, colour in (("p", "C0"), ("n", "C1"), ("t", "C2")):
+            rising = edges(waves[f"d_{name}1"], rising=True, start=start, stop=stop)
+            axis.plot((rising[1:] - start) * 1e9, 1e-6 / np.diff(rising), style, color=colour, marker=".",
+                      label=f"ring {name}, {state}")
     axis.set_xlabel("time after enable (ns)")
     axis.set_ylabel("cycle frequency (MHz)")
     axis.legend(fontsize=7)

@@ -2,13 +2,13 @@ import numpy as np
 
 from measure.bench import report, run_folder
 from measure.plateaus import plateaus
-from measure.rings import mean_frequency, ring_frequency
+from measure.rings import mean_frequency, ring_frequency, ring_outputs
 from measure.waves import read_vcd, read_wrdata
 
 AFTER_STEP = 20e-9
 
 # a frequency needs an interval; the one centred on each instant is 10 ns long,
-# a third of the slowest ring's period, and its mean sits at or above the value at
+# half the period of the slowest ring (50 MHz at tt), and its mean sits at or above the value at
 # the centre while the error decays
 HALF_WIDTH = 5e-9
 
@@ -24,7 +24,7 @@ def main():
     step = found[0][2]
     end = found[1][2]
 
-    rings = {name: [waves[f"d_{name}{phase}"] for phase in (1, 2, 3)] for name in ("p", "n")}
+    rings = {name: ring_outputs(waves, name) for name in ("p", "n")}
 
     def average(start, stop):
         return ring_frequency(rings["p"], start, stop) - ring_frequency(rings["n"], start, stop)

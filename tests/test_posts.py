@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from measure.bench import report, run_folder
+from measure.startup import DISABLED_NETS, disabled_spread
 
 NS = 1e-9
 
@@ -14,7 +15,7 @@ POSTS = {
     "intersymbol_bench": ("frames.vcd", "input.txt"),
     "linearity_bench": ("rings.vcd", "input.txt"),
     "settling_bench": ("rings.vcd", "input.txt"),
-    "startup": ("startup.vcd",),
+    "startup": ("startup.vcd", "disabled.txt"),
 }
 
 
@@ -23,12 +24,20 @@ def main_of(post):
 
 
 def figures(text):
+    """Printed figures by name, with a list for a name printed more than once."""
     found = {}
     for line in text.splitlines():
         name, equals, value = line.partition(" = ")
         assert equals, f"not a figure line: '{line}'"
-        found[name] = float(value)
-    return found
+        found.setdefault(name, []).append(float(value))
+    return {name: values[0] if len(values) == 1 else values for name, values in found.items()}
+
+
+def same_figures(found, expected, rel):
+    """Every expected figure and no other, a list where a name was printed more than once."""
+    assert sorted(found) == sorted(expected)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=rel), name
 
 
 # report and run folder
@@ -111,7 +120,7 @@ def test_post_with_garbled_files(post, monkeypatch, tmp_path, cases):
             assert f"{folder / name}{expected}" in failure(post, monkeypatch, folder)
 
 
-# a synthetic conversion run
+# synthetic runs
 
 def write_vcd(path, signals):
     """signals maps a name to (initial value, [(time, value), ...])."""
@@ -136,10 +145,16 @@ def bus(prefix, width, changes):
             for bit in range(width - 1, -1, -1)}
 
 
-def ring(name, points, end):
-    """Three phases of a ring whose frequency runs straight between (time, frequency) points.
+# rising edges of the six outputs in sixths of a cycle
+STEPS = {"1": 0, "2_b": 1, "3": 2, "1_b": 3, "2": 4, "3_b": 5}
 
-    The first point is at 0, a repeated time is a jump and the last frequency holds.
+
+def ring(name, points, end):
+    """Six outputs of a ring whose frequency runs straight between (time, frequency) points.
+
+    The ring starts at the first point, a repeated time is a jump and the last frequency
+    holds until end. Output X rises at cycle count n + STEPS[X] / 6 + 0.1 and falls
+    0.4 cycle later.
     """
     segments = zip(points, points[1:] + [(math.inf, points[-1][1])])
 
@@ -157,29 +172,60 @@ def ring(name, points, end):
         return start + 2 * count / (low + math.sqrt(low**2 + 2 * slope * count))
 
     signals = {}
-    for phase in range(3):
+    for output, step in STEPS.items():
         changes = []
         cycle = 0
-        while time_of(cycle + phase / 3 + 0.6) < end:
-            changes += [(time_of(cycle + phase / 3 + 0.1), "1"), (time_of(cycle + phase / 3 + 0.6), "0")]
+        while time_of(cycle + step / 6 + 0.5) < end:
+            changes += [(time_of(cycle + step / 6 + 0.1), "1"), (time_of(cycle + step / 6 + 0.5), "0")]
             cycle += 1
-        signals[f"d_{name}{phase + 1}"] = ("0", changes)
+        signals[f"d_{name}{output}"] = ("0", changes)
     return signals
 
 
-def conversion_run(folder, counts, vin_step=1700 * NS, end=2650 * NS):
-    """Clock edges from 200 ns, each sample's result 176 ns later, input +125 mV then -125 mV."""
-    samples = [200 * NS * (index + 1) for index in range(len(counts))]
+def merged(*runs):
+    """The signals of several runs of the same rings, one after another."""
+    signals = {}
+    for run in runs:
+        for name, (initial, changes) in run.items():
+            signals.setdefault(name, (initial, []))[1].extend(changes)
+    return signals
+
+
+def frames(counts, end, first=200 * NS):
+    """Clock edges from 200 ns, samples from first, each result 176 ns after its sample."""
+    samples = [first + 200 * NS * index for index in range(len(counts))]
     clock = []
     for edge in np.arange(200, end / NS, 200) * NS:
         clock += [(edge, "1"), (edge + 100 * NS, "0")]
     valid = []
     for sample in samples:
         valid += [(sample + 176 * NS, "1"), (sample + 196 * NS, "0")]
-
     signals = {"d_clk": ("0", clock), "d_valid": ("0", valid), "d_mode1": ("0", []), "d_mode0": ("0", [])}
     signals.update(bus("d_dout", 10, [(sample + 176 * NS, count) for sample, count in zip(samples, counts)]))
+    return samples, signals
+
+
+def write_input(path, levels, end, first=200 * NS):
+    """The input of each sample from the falling clock edge before it to the one after, 100 ps edges."""
+    rows = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            change = first + (index - 0.5) * 200 * NS
+            rows += [(change, levels[index - 1]), (change + 0.1 * NS, levels[index])]
+    rows.append((end, levels[-1]))
+    path.write_text(" time              diff\n" + "".join(f" {time:.10e} {level:17.10e}\n" for time, level in rows))
+
+
+# conversion
+
+def conversion_run(folder, counts, vin_step=1700 * NS, end=2650 * NS):
+    """Input +125 mV then -125 mV, and a 50 MHz timer whose windows run 2 to 122 ns after each sample."""
+    samples, signals = frames(counts, end)
     signals.update(bus("d_m", 10, [(350 * NS, 218)]))
+
+    # d_window marks each window two timer cycles late, 4 ps after the timer edge; d_t1 rises 2 ns after each sample
+    signals["d_window"] = ("0", [change for sample in samples
+                                 for change in ((sample + 42 * NS + 4e-12, "1"), (sample + 162 * NS + 4e-12, "0"))])
 
     # ring p speeds up between the windows of the samples at 1000 ns and 1200 ns, and both
     # rings change over between those at 1600 ns and 1800 ns
@@ -201,20 +247,24 @@ NEGATIVE = [-162, -163, -162, -162]
 
 
 def test_conversion_known_answer(monkeypatch, tmp_path, capsys):
-    # the first four positive counts average 77.5, the last four 163.5
+    # the first four positive counts average 77.5, the last four 163.5; each window of 120 ns
+    # predicts 6 x 18 MHz x 120 ns = 12.96 counts up to 1000 ns, then 14.4 and -14.4
     conversion_run(tmp_path, POSITIVE + NEGATIVE)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     main_of("conversion")()
-    assert figures(capsys.readouterr().out) == pytest.approx({
+    errors = np.array(POSITIVE + NEGATIVE) - np.array([12.96] * 5 + [14.4] * 3 + [-14.4] * 4)
+    same_figures(figures(capsys.readouterr().out), {
         "count_span": 325.75,
         "count_positive": 163.5,
         "count_negative": -162.25,
         "ring_max_mhz": 60.0,
         "m": 218,
         "timer_mhz": 50.0,
-        "window_ns": 450.0,
+        "window_ns": [120.0, 120.0],
         "fdiff_positive_mhz": 20.0,
         "fdiff_negative_mhz": -20.0,
+        "quantization_rms_counts": math.sqrt(np.mean(errors**2)),
+        "quantization_worst_counts": 163 - 12.96,
     }, rel=1e-6)
 
 
@@ -228,7 +278,62 @@ def test_conversion_without_a_negative_side_fails(monkeypatch, tmp_path):
     assert "negative" in failure("conversion", monkeypatch, tmp_path)
 
 
-# a synthetic settling run
+# intersymbol
+
+FS = 0.125
+OVER = 0.1875
+ALTERNATING = [(FS, 160), (-FS, -161), (FS, 164), (-FS, -163), (FS, 163), (-FS, -158), (FS, 162), (-FS, -162)]
+
+
+def intersymbol_run(folder, recovery_positive=(160, 163), recovery_negative=(-162, -168), recovering=True):
+    """Steady, alternating, over-range and recovery samples every 200 ns from 200 ns."""
+    samples = [(FS, count) for count in (163, 164, 163, 164)] + [(-FS, count) for count in (-162, -163, -162, -163)]
+    samples += ALTERNATING
+    samples += [(OVER, 200), (OVER, 201)]
+    samples += [(FS, count) for count in recovery_positive] * recovering
+    samples += [(-OVER, -190), (-OVER, -192)]
+    samples += [(-FS, count) for count in recovery_negative] * recovering
+    end = 200 * NS * (len(samples) + 1) + 50 * NS
+    _, signals = frames([count for _, count in samples], end)
+
+    # ring p speeds up after the seventh alternating sample, at 3000 ns
+    signals.update(ring("p", [(0, 60e6), (3000 * NS, 60e6), (3000 * NS, 70e6)], end))
+    signals.update(ring("n", [(0, 40e6)], end))
+    write_vcd(folder / "frames.vcd", signals)
+    write_input(folder / "input.txt", [level for level, _ in samples], end)
+
+
+def intersymbol_figures(monkeypatch, tmp_path, capsys, **options):
+    intersymbol_run(tmp_path, **options)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    main_of("intersymbol_bench")()
+    return figures(capsys.readouterr().out)
+
+
+def test_intersymbol_known_answer(monkeypatch, tmp_path, capsys):
+    # steady means 163.5 and -162.5; the alternating means are 162.25 and -161, the over-range 200.5 and -191
+    same_figures(intersymbol_figures(monkeypatch, tmp_path, capsys), {
+        "isi_counts": 4.5,
+        "isi_mean_counts": 1.5,
+        "steady_positive": 163.5,
+        "steady_negative": -162.5,
+        "overrange_counts": 28.5,
+        "recovery_counts": 5.5,
+        "fdiff_last_mhz": 30.0,
+    }, rel=1e-9)
+
+
+def test_recovery_worst_on_either_side(monkeypatch, tmp_path, capsys):
+    found = intersymbol_figures(monkeypatch, tmp_path, capsys, recovery_positive=(157, 163), recovery_negative=(-162, -160))
+    assert found["recovery_counts"] == pytest.approx(6.5, rel=1e-9)
+
+
+def test_intersymbol_without_recovery_fails(monkeypatch, tmp_path):
+    intersymbol_run(tmp_path, recovering=False)
+    assert "0 conversions in recovery +, 2 needed" in failure("intersymbol_bench", monkeypatch, tmp_path)
+
+
+# settling
 
 def settling_run(folder):
     """The input steps at 400 ns and ring p ramps from 0.9 GHz to 1.1 GHz over the next 40 ns."""
@@ -258,3 +363,105 @@ def test_settling_errors_at_their_delays(monkeypatch, tmp_path, capsys):
     found = settling_figures(monkeypatch, tmp_path, capsys)
     errors = {name: found[name] for name in ("error_pct", "error_10ns_pct", "error_15ns_pct", "error_30ns_pct")}
     assert errors == pytest.approx({"error_pct": 50, "error_10ns_pct": 75, "error_15ns_pct": 62.5, "error_30ns_pct": 25}, abs=0.1)
+
+
+# startup
+
+def startup_run(folder, readings=None, en_rises=(100 * NS, 800 * NS)):
+    """A start from power-up at 100 ns and a restart at 800 ns, en low from 700 ns.
+
+    Each ring runs at 50 MHz for a while after en rises, then at 200 MHz, except
+    that the timer runs at 196 MHz from its power-up start until 500 ns.
+    """
+    first, again = en_rises
+    enable = [(first, "1"), (700 * NS, "0"), (again, "1")]
+    signals = {"d_en": ("0", [change for change in enable if change[0] < 1100 * NS])}
+    slow = {"p": (40, 80), "n": (60, 20), "t": (20, 40)}
+    for name, (before, after) in slow.items():
+        final = 196e6 if name == "t" else 200e6
+        power_up = [(first, 50e6), (first + before * NS, 50e6), (first + before * NS, final)]
+        if name == "t":
+            power_up += [(500 * NS, final), (500 * NS, 200e6)]
+        restart = [(again, 50e6), (again + after * NS, 50e6), (again + after * NS, 200e6)]
+        signals.update(merged(ring(name, power_up, 700 * NS), ring(name, restart, 1100 * NS)))
+    write_vcd(folder / "startup.vcd", signals)
+
+    # each net holds one value up to 1 ns before en rises, and another from then on
+    readings = readings or {net: (0.5 + index * 0.1, 0.5 + index * 0.1) for index, net in enumerate(DISABLED_NETS)}
+    rows = []
+    for time in range(1101):
+        values = [readings[net][0] if time <= 99 else readings[net][1] if 700 < time <= 799 else 1.8 - 0.01 * time / 11
+                  for net in readings]
+        rows.append(f" {time * NS:.10e}" + "".join(f" {value:17.10e}" for value in values) + "\n")
+    (folder / "disabled.txt").write_text(" time " + " ".join(readings) + "\n" + "".join(rows))
+
+
+def test_startup_known_answer(monkeypatch, tmp_path, capsys):
+    # ph_X1 rises a tenth of a cycle after each fast stretch begins, so the rings settle 40.5 ns (p),
+    # 60.5 ns (n) and 20.51 ns (t) after the power-up enable, and 80.5, 20.5 and 40.5 ns after the
+    # restart; shunt_p differs by 3 mV between the two starts and ph_t1_b by 2.1 mV
+    readings = {net: (0.9, 0.9) for net in DISABLED_NETS}
+    readings["xdut.xcore.xgm_shunt_p"] = (1.2034, 1.2004)
+    readings["ph_t1_b"] = (0.0, 0.0021)
+    startup_run(tmp_path, readings)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    main_of("startup")()
+    timer_start = 20 + 0.1 / 196e6 / NS
+    same_figures(figures(capsys.readouterr().out), {
+        "oscillation_ns": [60.5, 80.5],
+        "oscillation_p_ns": [40.5, 80.5],
+        "oscillation_n_ns": [60.5, 20.5],
+        "oscillation_t_ns": [timer_start, 40.5],
+        "disabled_spread_mv": 3.0,
+        "timer_mhz_at_m": 196.0,
+        "timer_mhz": 200.0,
+        "timer_error_at_m_pct": -2.0,
+    }, rel=1e-6)
+
+
+def test_startup_without_a_restart_fails(monkeypatch, tmp_path):
+    startup_run(tmp_path, en_rises=(100 * NS, 1200 * NS))
+    assert "en must rise, fall and rise again" in failure("startup", monkeypatch, tmp_path)
+
+
+def test_startup_without_a_net_fails(monkeypatch, tmp_path):
+    readings = {net: (0.9, 0.9) for net in DISABLED_NETS if net != "xdut.t1_b"}
+    startup_run(tmp_path, readings)
+    assert "no xdut.t1_b" in failure("startup", monkeypatch, tmp_path)
+
+
+def trace_of(values_by_net, enables=(100 * NS, 800 * NS)):
+    """A 1 ns trace where each net holds its two values before the two enables."""
+    times = np.arange(1101) * NS
+    trace = {"time": times}
+    for net, (first, second) in values_by_net.items():
+        trace[net] = np.where(times < enables[0], first, np.where(times < enables[1], second, 0.0))
+        trace[net][(times > 300 * NS) & (times < 700 * NS)] = 5.0
+    return trace
+
+
+def test_spread_is_the_largest_difference_in_either_order():
+    enables = (100.05 * NS, 800.05 * NS)
+    for small, large in (((1.0, 1.004), (0.5, 0.493)), ((1.0, 0.996), (0.5, 0.507))):
+        for nets in (("a", "b"), ("b", "a")):
+            trace = trace_of(dict(zip(nets, (small, large))))
+            assert disabled_spread(trace, enables, nets=("a", "b")) == (pytest.approx(0.007, rel=1e-9), nets[1])
+            trace = trace_of(dict(zip(nets, (large, small))))
+            assert disabled_spread(trace, enables, nets=("a", "b")) == (pytest.approx(0.007, rel=1e-9), nets[0])
+
+
+def test_spread_reads_just_before_each_enable():
+    # a step of 40 mV at the enable itself stays out of the reading
+    trace = trace_of({"a": (0.2, 0.2)})
+    trace["a"][(trace["time"] >= 100 * NS) & (trace["time"] < 101 * NS)] = 0.24
+    assert disabled_spread(trace, (100.05 * NS, 800.05 * NS), nets=("a",))[0] == pytest.approx(0, abs=1e-12)
+
+
+def test_spread_needs_two_starts_and_samples_before_each():
+    trace = trace_of({"a": (0.2, 0.2)})
+    with pytest.raises(ValueError, match="1 starts given"):
+        disabled_spread(trace, (100 * NS,), nets=("a",))
+    with pytest.raises(ValueError, match="no samples"):
+        disabled_spread(trace, (0.5 * NS, 800 * NS), nets=("a",))
+    with pytest.raises(ValueError, match="no b"):
+        disabled_spread(trace, (100 * NS, 800 * NS), nets=("a", "b"))

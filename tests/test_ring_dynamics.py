@@ -1,22 +1,23 @@
 import numpy as np
 import pytest
 
-from measure.rings import mean_frequency, oscillation_start
+from measure.rings import OUTPUTS, mean_frequency, oscillation_start
 from measure.waves import Signal
 
 NS = 1e-9
 
 
-def phase_signal(name, rising, falling):
+def output_signal(name, rising, falling):
     times = np.concatenate(([0.0], np.ravel(np.column_stack((rising, falling)))))
     return Signal(name, times, np.array(["0"] + ["1", "0"] * len(rising)))
 
 
-def ring(rising_time, falling_time, cycles):
-    """Phase k rises at cycle count n + k/3 + 0.1 and falls half a cycle later."""
+def ring(rising_time, cycles, falling_time=None):
+    """Six buffered outputs; output k rises at cycle count n + k/6 + 0.1 and falls 0.4 cycle later."""
     count = np.arange(cycles, dtype=np.float64)
-    return [phase_signal(f"p{k + 1}", rising_time(k, count + k / 3 + 0.1), falling_time(k, count + k / 3 + 0.6))
-            for k in range(3)]
+    falling_time = falling_time or rising_time
+    return [output_signal(f"ph{output}", rising_time(k, count + k / 6 + 0.1), falling_time(k, count + k / 6 + 0.5))
+            for k, output in enumerate(OUTPUTS)]
 
 
 def starts(periods_ns, first=3.0):
@@ -67,7 +68,7 @@ def test_not_a_number_fails():
         oscillation_start(edges)
 
 
-# mean frequency on a ramp and over the six edge kinds
+# mean frequency on a ramp and over the six outputs
 
 def test_linear_ramp():
     # the frequency rises linearly, so its mean over a window is its value at the window's centre
@@ -76,28 +77,34 @@ def test_linear_ramp():
     def time_of(k, count):
         return (np.sqrt(f0**2 + 2 * slope * count) - f0) / slope
 
-    phases = ring(time_of, time_of, 50)
+    outputs = ring(time_of, 50)
     for centre in (37 * NS, 100 * NS, 162.5 * NS):
-        mean = mean_frequency(phases, centre - 5 * NS, centre + 5 * NS)
+        mean = mean_frequency(outputs, centre - 5 * NS, centre + 5 * NS)
         assert mean == pytest.approx(f0 + slope * centre, rel=1e-5)
 
 
-def test_every_edge_kind_counts():
-    # six steady rates, one per phase and edge, where no part of the set has the mean of the whole
-    offsets = np.array([0, 1, 2, 3, 4, 10]) * 1e-4
-    rates = 200e6 * (1 + offsets)
-    phases = ring(lambda k, count: count / rates[2 * k], lambda k, count: count / rates[2 * k + 1], 40)
-    assert mean_frequency(phases, 95 * NS, 105 * NS) == pytest.approx(np.mean(rates), rel=1e-6)
-    with pytest.raises(ValueError, match="three phases"):
-        mean_frequency(phases[:2], 95 * NS, 105 * NS)
+def test_every_output_counts():
+    # six steady rates, one per output, where no part of the set has the mean of the whole
+    rates = 200e6 * (1 + np.array([0, 1, 2, 3, 4, 10]) * 1e-4)
+    outputs = ring(lambda k, count: count / rates[k], 40)
+    assert mean_frequency(outputs, 95 * NS, 105 * NS) == pytest.approx(np.mean(rates), rel=1e-6)
+    with pytest.raises(ValueError, match="six buffered outputs, 5 given"):
+        mean_frequency(outputs[:5], 95 * NS, 105 * NS)
+
+
+def test_falling_edges_carry_no_timing():
+    # falling edges that wander by 0.3 of a period would move a mean that read them by 10%
+    period = 5 * NS
+    outputs = ring(lambda k, count: count * period, 40, falling_time=lambda k, count: count * period + 0.3 * period * np.cos(count))
+    assert mean_frequency(outputs, 50.3 * NS, 61.1 * NS) == pytest.approx(200e6, rel=1e-9)
 
 
 # mean frequency over part of a cycle
 
 def test_mean_frequency_of_a_steady_ring_is_exact_within_a_cycle():
     period = 4 * NS
-    phases = ring(lambda k, count: count * period, lambda k, count: count * period, 40)
-    assert mean_frequency(phases, 50.3 * NS, 51.1 * NS) == pytest.approx(250e6, rel=1e-9)
+    outputs = ring(lambda k, count: count * period, 40)
+    assert mean_frequency(outputs, 50.3 * NS, 51.1 * NS) == pytest.approx(250e6, rel=1e-9)
 
 
 def test_mean_frequency_follows_a_step_in_the_middle_of_the_window():
@@ -105,16 +112,16 @@ def test_mean_frequency_follows_a_step_in_the_middle_of_the_window():
     def time_of(k, count):
         return np.where(count <= 10, count * 10 * NS, 100 * NS + (count - 10) * 5 * NS)
 
-    phases = ring(time_of, time_of, 40)
-    assert mean_frequency(phases, 120 * NS, 130 * NS) == pytest.approx(200e6, rel=1e-6)
-    assert mean_frequency(phases, 40 * NS, 60 * NS) == pytest.approx(100e6, rel=1e-6)
-    assert mean_frequency(phases, 95 * NS, 105 * NS) == pytest.approx(150e6, rel=0.05)
+    outputs = ring(time_of, 40)
+    assert mean_frequency(outputs, 120 * NS, 130 * NS) == pytest.approx(200e6, rel=1e-6)
+    assert mean_frequency(outputs, 40 * NS, 60 * NS) == pytest.approx(100e6, rel=1e-6)
+    assert mean_frequency(outputs, 95 * NS, 105 * NS) == pytest.approx(150e6, rel=0.05)
 
 
 def test_mean_frequency_needs_edges_on_both_sides():
     period = 4 * NS
-    phases = ring(lambda k, count: count * period, lambda k, count: count * period, 10)
-    with pytest.raises(ValueError, match="fewer than two edges"):
-        mean_frequency(phases, 1 * NS, 2 * NS)
+    outputs = ring(lambda k, count: count * period, 10)
+    with pytest.raises(ValueError, match="fewer than two rising edges"):
+        mean_frequency(outputs, 1 * NS, 2 * NS)
     with pytest.raises(ValueError, match="empty"):
-        mean_frequency(phases, 20 * NS, 20 * NS)
+        mean_frequency(outputs, 20 * NS, 20 * NS)
