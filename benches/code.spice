@@ -3,8 +3,9 @@ calibrated code of the whole circuit: zero mode, reference mode, +62.5 mV and -6
 .include logic.inc
 
 * mode and input change only at falling clock edges; a mode takes effect one frame later
-* zero mode until 1900 ns (samples up to 2200), reference mode until 2700 ns (samples up to 3000),
-* then normal mode at +62.5 mV (samples 3000 to 3600) and -62.5 mV (samples 3800 to 4400)
+* zero mode until 1700 ns (samples 1000 to 1800, five, so that four remain when a late timer delays
+* the first), reference mode until 2500 ns (samples 2000 to 2600), then normal mode at +62.5 mV
+* (samples 2800 to 3400) and -62.5 mV (samples 3600 to 4200)
 .param en_lead=50n
 
 vdd vdd 0 {vdd}
@@ -13,11 +14,11 @@ iibias bench ibias 10u
 ribias ibias 0 100meg
 vclk clk 0 pulse 0 {vdd} 200n 100p 100p 100n 200n
 ven en 0 pwl 0 0 {200n-en_lead} 0 {200n-en_lead+100p} {vdd}
-vmode1 mode1 0 pwl 0 0 1900n 0 1900.1n {vdd} 2700n {vdd} 2700.1n 0
-vmode0 mode0 0 pwl 0 {vdd} 1900n {vdd} 1900.1n 0
+vmode1 mode1 0 pwl 0 0 1700n 0 1700.1n {vdd} 2500n {vdd} 2500.1n 0
+vmode0 mode0 0 pwl 0 {vdd} 1700n {vdd} 1700.1n 0
 
 * the zero mode sees +62.5 mV on the pins, which it must ignore
-vdiff diff 0 pwl 0 0.0625 3700n 0.0625 3700.1n -0.0625
+vdiff diff 0 pwl 0 0.0625 3500n 0.0625 3500.1n -0.0625
 vcm cm 0 1.1
 einp inp_src cm diff 0 0.5
 einn cm inn_src diff 0 0.5
@@ -32,13 +33,14 @@ xdut inp inn refp refn ibias en take_in take_zero take_ref
 + ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b
 + ph_t1 ph_t2 ph_t3 ph_t1_b ph_t2_b ph_t3_b vdd 0 topvcoq
 
-* a relative tolerance of 5e-3 halves the run time; its effect on frequencies and counts was
-* measured against tighter runs and is given in the design notes
-.options reltol=5e-3
-
 .control
 save diff
-tran 1n 4650n
+* ngspice tightens its truncation tolerance from 7 to the value of xtrtol, 1 by default, when a deck
+* holds XSPICE models, which made a 400 ns run at tt three times longer; 7 is the tolerance of every
+* analog-only bench.
+* Its effect, measured once against tighter runs, is given in the design notes
+set xtrtol=7
+tran 1n 4400n
 eprvcd d_clk d_mode1 d_mode0 d_valid
 + d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b
 + d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 > frames.vcd

@@ -1,11 +1,9 @@
-conversion of the whole circuit from enable, four conversions at each full-scale input
+conversion of the whole circuit from enable: full scale, then 1.5 times full scale and back
 .include ../spice/topvcoq.spice
 .include logic.inc
 
 * en rises en_lead before the clock edge at 200 ns
 .param en_lead=50n
-.param vin_first=0.125
-.param t_change=1900n
 
 * supply, bias and clock
 vdd vdd 0 {vdd}
@@ -17,9 +15,12 @@ ven en 0 pwl 0 0 {200n-en_lead} 0 {200n-en_lead+100p} {vdd}
 vmode1 mode1 0 0
 vmode0 mode0 0 0
 
-* input steps at a falling clock edge, between a sample and the next track;
-* the first tracked sample comes at 1000 ns, or 1200 ns when en just precedes a clock edge
-vdiff diff 0 pwl 0 {vin_first} {t_change} {vin_first} {t_change+100p} {-vin_first}
+* input steps at falling clock edges, between a sample and the next track: samples 1000 to 1800 ns
+* at +125 mV (five, so that four remain when a late timer delays the first) and 2000 to 2600 ns at -125 mV,
+* then one each at +187.5, +125, -187.5 and -125 mV (2800 to 3400 ns), so that the ring stopped by
+* an over-range input restarts at its lowest in-range current
+vdiff diff 0 pwl 0 0.125 1900n 0.125 1900.1n -0.125 2700n -0.125 2700.1n 0.1875 2900n 0.1875
++ 2900.1n 0.125 3100n 0.125 3100.1n -0.1875 3300n -0.1875 3300.1n -0.125
 vcm cm 0 1.1
 einp inp_src cm diff 0 0.5
 einn cm inn_src diff 0 0.5
@@ -34,15 +35,16 @@ xdut inp inn refp refn ibias en take_in take_zero take_ref
 + ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b
 + ph_t1 ph_t2 ph_t3 ph_t1_b ph_t2_b ph_t3_b vdd 0 topvcoq
 
-* a relative tolerance of 5e-3 halves the run time; its effect on frequencies and counts was
-* measured against tighter runs and is given in the design notes
-.options reltol=5e-3
-
 .control
 save vdd i(vdd) diff
-tran 1n 2850n
-meas tran supply_a avg i(vdd) from=1000n to=2800n
-meas tran supply_v avg v(vdd) from=1000n to=2800n
+* ngspice tightens its truncation tolerance from 7 to the value of xtrtol, 1 by default, when a deck
+* holds XSPICE models, which made a 400 ns run at tt three times longer; 7 is the tolerance of every
+* analog-only bench.
+* Its effect, measured once against tighter runs, is given in the design notes
+set xtrtol=7
+tran 1n 3650n
+meas tran supply_a avg i(vdd) from=1000n to=2700n
+meas tran supply_v avg v(vdd) from=1000n to=2700n
 let analog_mw = -supply_a*supply_v*1000
 print analog_mw
 set wr_singlescale

@@ -28,12 +28,13 @@ xdut inp inn refp refn ibias en take_in take_zero take_ref
 + ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b
 + ph_t1 ph_t2 ph_t3 ph_t1_b ph_t2_b ph_t3_b vdd 0 topvcoq
 
-* a relative tolerance of 5e-3 halves the run time; its effect on frequencies and counts was
-* measured against tighter runs and is given in the design notes
-.options reltol=5e-3
-
 .control
 save vdd
+* ngspice tightens its truncation tolerance from 7 to the value of xtrtol, 1 by default, when a deck
+* holds XSPICE models, which made a 400 ns run at tt three times longer; 7 is the tolerance of every
+* analog-only bench.
+* Its effect, measured once against tighter runs, is given in the design notes
+set xtrtol=7
 tran 1n 1650n
 eprvcd d_en d_clk d_t1 d_t2 d_t3 d_t1_b d_t2_b d_t3_b d_window
 + d_m9 d_m8 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 > frames.vcd

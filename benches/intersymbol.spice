@@ -1,11 +1,10 @@
-inter-symbol interference of the whole circuit: full-scale steps every frame and overrange inputs
+inter-symbol interference of the whole circuit: full-scale steps every frame
 .include ../spice/topvcoq.spice
 .include logic.inc
 
 * samples 1000 to 1600 ns at +125 mV and 1800 to 2400 ns at -125 mV set the steady counts,
-* samples 2600 to 4000 ns alternate between them, and the input changes at falling clock edges
-* two samples each at +187.5 mV, back at +125 mV, at -187.5 mV and back at -125 mV (4200 to 5600 ns),
-* so that a ring that may have stopped restarts at its lowest in-range current
+* samples 2600 to 4000 ns alternate between them, and the input changes at falling clock edges;
+* it returns to zero after the last one, which would otherwise look steady
 .param en_lead=50n
 
 vdd vdd 0 {vdd}
@@ -21,9 +20,7 @@ vdiff diff 0 pwl 0 0.125 1700n 0.125 1700.1n -0.125 2500n -0.125
 + 2500.1n 0.125 2700n 0.125 2700.1n -0.125 2900n -0.125
 + 2900.1n 0.125 3100n 0.125 3100.1n -0.125 3300n -0.125
 + 3300.1n 0.125 3500n 0.125 3500.1n -0.125 3700n -0.125
-+ 3700.1n 0.125 3900n 0.125 3900.1n -0.125 4100n -0.125
-+ 4100.1n 0.1875 4500n 0.1875 4500.1n 0.125 4900n 0.125
-+ 4900.1n -0.1875 5300n -0.1875 5300.1n -0.125
++ 3700.1n 0.125 3900n 0.125 3900.1n -0.125 4100n -0.125 4100.1n 0
 vcm cm 0 1.1
 einp inp_src cm diff 0 0.5
 einn cm inn_src diff 0 0.5
@@ -38,13 +35,14 @@ xdut inp inn refp refn ibias en take_in take_zero take_ref
 + ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b
 + ph_t1 ph_t2 ph_t3 ph_t1_b ph_t2_b ph_t3_b vdd 0 topvcoq
 
-* a relative tolerance of 5e-3 halves the run time; its effect on frequencies and counts was
-* measured against tighter runs and is given in the design notes
-.options reltol=5e-3
-
 .control
 save diff
-tran 1n 5850n
+* ngspice tightens its truncation tolerance from 7 to the value of xtrtol, 1 by default, when a deck
+* holds XSPICE models, which made a 400 ns run at tt three times longer; 7 is the tolerance of every
+* analog-only bench.
+* Its effect, measured once against tighter runs, is given in the design notes
+set xtrtol=7
+tran 1n 4250n
 eprvcd d_clk d_mode1 d_mode0 d_valid
 + d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b
 + d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 > frames.vcd

@@ -3,15 +3,18 @@ topvcoq datasheet
 
 topvcoq is an 8-bit, 5 MS/s quantizer for the small-signal channel of a sensor-readout chip on
 SKY130. A degenerated NMOS transconductor turns the sampled ±125 mV differential input into a
-differential current that sets the frequencies of two current-fed three-stage ring oscillators,
-P and N. Both edges of all three buffered phases of each ring are counted in a 125 ns window, and
-the difference of the two counts is the result. A shunt current source beside each load raises
+differential current that sets the frequencies of two current-fed three-stage pseudo-differential
+ring oscillators, P and N. Each ring gives six buffered phases, both sides of its three stages, and
+the rising edges of all six are counted in a 125 ns window, six equal steps a cycle; the difference
+of the two counts is the result. A shunt current source beside each load raises
 the gain without raising the rings' zero-input frequency, as in the VCO second stage of the
 doctoral dissertation "Hybrid voltage-time domain ADC" (section 4.2.1, VCO design).
 
-Every figure on this page comes from transistor-level simulation of the schematic netlists in
-ngspice on the sky130 models, with the logic in Icarus Verilog. No layout is drawn yet, and no
-figure comes from an extracted netlist or from the real-number model.
+Every figure on this page comes from transistor-level simulation in ngspice on the sky130 models,
+with the logic in Icarus Verilog. The core (transconductor and rings P and N) is drawn, and every
+bench that holds it simulates its extracted netlist (Magic, capacitance only); the bias block, the
+sampler, the phase buffers and the timer ring are schematic netlists. No figure comes from the
+real-number model, which is not built yet.
 
 Operation
 ---------
@@ -45,10 +48,12 @@ Pins
      - 1.62 to 1.98 V, one supply for the analog blocks and the logic
    * - inp, inn
      - analog in
-     - ±125 mV differential at 1.1 V common mode, each through 200 ohms
+     - ±125 mV differential at 1.1 V common mode, each through 200 ohms; while en is high, each
+       pin stays between 0.5 V and vdd at all times, including the hold phase (below)
    * - refp, refn
      - analog in
-     - +125 mV differential reference at 1.1 V common mode, each through 200 ohms
+     - +125 mV differential reference at 1.1 V common mode, each through 200 ohms; while en is
+       high, the same range as the inputs
    * - ibias
      - analog in
      - 10 uA into the chip, sunk by the bias diode, which stays connected with en low (1.06 to
@@ -86,12 +91,20 @@ to 2 % between enables.
 A mode change at a frame start takes effect on the sample after the next one, so the first
 conversion after a change belongs to the previous mode.
 
+Pin range while converting. Each input and reference pin reaches its hold capacitor through one
+switch, whose PMOS has its n-well tied to the pin side. While the switch is open, a pin held about
+0.6 V or more below its hold node (near 1.1 V) forward-biases the junction between that PMOS's
+hold-side drain and its well, and discharges the hold node: refp and refn near 0 V while converting
+moved the negative reference's hold node by 137 mV in a run of the first cut. Keep every pin at 0.5 V or
+above while en is high; with en low the switches are closed and the pins may rest at 0 V.
+
 Characteristics
 ---------------
 
 The table gives the worst value over the five corners of the specification (ss, 1.62 V, -40 C;
 ss, 1.98 V, 85 C; tt, 1.8 V, 27 C; ff, 1.62 V, -40 C; ff, 1.98 V, 85 C), and for the mismatch row
-over six fixed-seed samples at tt. All are from schematic netlists, in the runs named in the README.
+over six fixed-seed samples at tt, from the run named in the README. Its last column names the
+view: rows whose benches hold the core come from its extracted netlist.
 
 .. include:: results.rst
 
@@ -115,6 +128,6 @@ Cycle frequency of each ring after enable at tt (bench startup).
 Limits of this cut
 ------------------
 
-The real-number model, the sndr bench on it, the logic's own bench and its flow, the test-mode ring
-outputs and the drawn core are not built yet; ``signoff/pending`` lists them with every row not yet
-met.
+The real-number model, the sndr bench on it, the logic's own bench and its flow, and the test-mode
+ring outputs are not built yet, and the bias block and phase buffers are not drawn;
+``signoff/pending`` lists them with every row not yet met.

@@ -71,7 +71,20 @@ links on neighbouring tracks, 4.9 fF of coupling between P and N nodes locked th
 the extracted core gave the same frequency in both rings at +0.5 and +1 mV, a dead zone of about
 1.5 LSB either side of zero, while the schematic gave 2.1 MHz per mV. Removing the coupling between
 the rings' nodes from the extracted netlist removed the locking; removing the 10.8 fF between the
-two rails did not.
+two rails did not. Ring P's links now run in a band below the tiles and ring N's in a band above
+them, each band behind a grounded line of local interconnect, with grounded walls between the
+tiles and grounded metal 2 where a rail or a band passes the other ring's tiles. The extracted
+coupling between the two rings' nodes fell to 0.12 fF and between the rails to 3.6 fF, each node
+carries 4.7 to 6.1 fF, and the extracted core at tt (with the schematic bias and buffers) puts
+-0.36, +0.56, +1.52 and +3.48 MHz between the rings at 0, 0.5, 1 and 2 mV, with no dead zone.
+
+**Settling 0.84 % on the extracted core.** The load node carries the gates of its load and of its
+2.2 times wider mirror, and with both in 10 um fingers the drawn wiring slowed that node further:
+the sign-off run on the extracted core read 0.62 to 0.84 % at 20 ns against the 0.5 % row, where
+the schematic had been within it. Fingers of 7 um
+(loads 70/0.5 and mirrors 154/0.5, the same 2.2 ratio) bring the extracted core to 0.20 % at tt in
+a design-time run, while the pair's least drain-source voltage at ss, 1.62 V, -40 C falls from
+105 to 89 mV and the schematic span there from 305 to 303.
 
 **Simulation time.** With three inverters in each buffer output a whole-circuit run took about 500 s
 of CPU per simulated microsecond at tt, five times the first cut. Any XSPICE bridge in a deck nearly

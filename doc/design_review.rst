@@ -106,6 +106,119 @@ one corner runs with ``make BENCH CORNER=NAME``.
        track. The remaining jitter is the clock's own and the switch driver's.
      - benches conversion, code and intersymbol use the clock-edge sampling at every corner; the
        jitter term of the model and the sndr bench are pending with the model.
+   * - R3-1
+     - The ring's six phase steps alternated near 0.4 and 1.3 ns, so dual-edge counting gave about
+       half its resolution: 1.38 counts rms and 3.06 worst of quantization per conversion.
+     - halves the resolution; code error, intersymbol
+     - Pseudo-differential rings (an inverter a side in each stage and a weak latch), six buffered
+       outputs, and the logic counts rising edges only, which symmetry spaces equally.
+     - row ring_step_ratio (bench ring_block at every corner, 4 to 64 uA, on the buffered phases);
+       figures quantization_rms_counts and quantization_worst_counts of bench conversion at
+       every corner, each conversion against the count its measured ring frequencies and window
+       predict.
+   * - R3-2
+     - The phase buffer's ratioed restorer stopped above 250 to 290 MHz when cold, so the transfer
+       folded over range at ss_1v62_m40 and inside full scale at a skewed corner.
+     - blocks overrange, count_span
+     - A level shift that needs no ratio against the ring rail: a cross-coupled pair with long,
+       weak pull-ups that the ring node's pull-down overpowers at every current from 3 to 64 uA.
+     - rows buffer_low_level and buffer_high_level (bench ring_block at 64 uA, every corner); rows
+       overrange and overrange_recovery (bench conversion at every corner, +-1.5 times full scale
+       followed by conversions at full scale); ``make sweep-crossings`` (doc/sweeps.rst).
+   * - R3-3
+     - Count span margin of 6.8 % at the slowest corner, which the drawn core's wiring would take.
+     - blocks count_span on the extracted core
+     - Ring mirror of 2.2, 13 uA sinks, 2.8 kohm degeneration, 8 fF of wiring estimated a ring node
+       on the schematic (span 303 at ss_1v62_m40); the drawn core carries 4.7 to 6.1 fF a node.
+     - row count_span (bench conversion at every corner on the extracted core); row
+       ring_frequency for the 400 MHz ring limit.
+   * - R3-9
+     - Five analog nodes (rail_t, shunt_p, source_p, load_p, ph_t1) at one of two values with en
+       low, depending on the starting state.
+     - start-up from an unknown state
+     - Pull-ups on en at the transconductor's floating nodes, a rail switch on each ring, stop
+       devices on all six ring nodes, and a hold device in each phase buffer.
+     - bench startup at every corner, started from power-up and again after the rings have run
+       (figure disabled_spread_mv: the largest difference between the two starts, with en low, of
+       the five nodes above, both ring rails and the timer's first stage and phase; and each
+       ring's start).
+   * - R3-10
+     - .noise and .ac taken at the rings' metastable DC point (rail 1.445 V against 0.920 V
+       oscillating at tt).
+     - pole and noise figures at a point the circuit never has
+     - The noise and settling benches run a short transient, then hold each ring rail at its
+       oscillating mean for the operating point.
+     - benches noise and settling at their corners (rows noise and settling; figure pole_mhz).
+   * - R3-11
+     - The buffered timer phases were high for 71 to 81 % of a cycle, so a window of an odd number
+       of half cycles was 125.18 or 122.60 ns at tt depending on its first edge.
+     - window outside its row; gain moves frame to frame
+     - The timer ring has the same pseudo-differential stages and buffers as the quantizer rings, so
+       its half cycles are equal by symmetry.
+     - row window_enable_phase (bench enable_phase at tt and ss_1v62_m40, en 1 ns and 100 ns
+       before a clock edge), which now reads every frame's window from the logic's own window
+       marker (d_window) and the timer edges that took its samples; figure window_ns of bench
+       conversion at every corner.
+   * - R3-12
+     - The buffered phases were low for as little as 240 ps at ss_1v62_m40, against about 0.54 ns
+       of minimum clock pulse in the kit's slow Liberty.
+     - counters miss edges on silicon
+     - Both sides of each stage are buffered and only rising edges counted, so each output is high
+       and low for about half a cycle.
+     - rows buffer_high_pulse and buffer_low_pulse (bench ring_block at every corner, 0.55 ns at
+       least); the flow's pulse-width checks are pending with the flow.
+   * - R3-4
+     - COUNT_0 quantization frozen: four zero-mode conversions alike for 19 of 20 starting phases.
+     - code_error margin
+     - Not built yet: a pseudo-random phase kick of each ring during track.
+     - not yet covered; the logic bench's starting-phase case is pending with the logic bench.
+   * - R3-5
+     - Any clk edge starts a frame; a 2 ns glitch gave wrong results marked valid.
+     - wrong codes
+     - Not built yet.
+     - not yet covered; pending with the logic bench.
+   * - R3-6
+     - M measured once and never checked; one missing clk pulse spoils the enable.
+     - wrong codes for an enable
+     - Not built yet.
+     - not yet covered; pending with the logic bench.
+   * - R3-7
+     - dout and valid in the timer domain, valid one timer cycle long.
+     - outputs unusable on clk
+     - Not built yet.
+     - not yet covered; pending with the logic bench.
+   * - R3-8
+     - Mode bits synchronized one by one; two old-mode results after a change.
+     - wrong COUNT_0 or COUNT_FS
+     - Not built yet.
+     - not yet covered; pending with the logic bench.
+   * - P-1
+     - The plan's timing text placed the window at 70 to 195 ns.
+     - timing text
+     - The built logic counts from about 20 to 145 ns after the edge.
+     - not yet covered; the logic bench's slow-timer case is pending with the logic bench.
+   * - P-2
+     - Results loaded at the next accepted edge, before the result pipeline finishes.
+     - wrong COUNT_FS
+     - Not built yet.
+     - not yet covered; pending with the logic bench.
+   * - P-3
+     - A timer at 0.8 of the ring rate puts the window 1.64 % short.
+     - window and settle rows
+     - The timer stays a replica of the quantizer rings.
+     - not yet covered; pending with the logic bench.
+   * - P-4
+     - No fixed timer ratio or window move keeps four conversions apart.
+     - COUNT_0 a count off
+     - Not built yet: the phase kick of R3-4.
+     - not yet covered; pending with the logic bench.
+   * - P-5
+     - The deviation row ran the core without its buffers and bias.
+     - a core 30 % short of deviation would pass
+     - The deviation bench runs the drawn core with the bias block, its six phase buffers with
+       their pin loads, and inputs through 200 ohms.
+     - row ring_deviation of signoff/vco_core.toml (bench deviation at every corner on the
+       extracted core); the row stays open until the bias block and buffers are drawn.
 
 Listed misses
 -------------

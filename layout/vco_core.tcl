@@ -7,7 +7,7 @@ set sizes {
     degen        r     2      17.5
     tail         n     4      2
     sink         n     5.2    2
-    load         p     10     0.5
+    load         p     7      0.5
     shunt        p     4      1
     shunt_casc   p     4      0.18
     off          p     0.42   0.15
@@ -165,7 +165,7 @@ set x_c [expr {($c1 + $c4) / 2.0}]
 set well_width [expr {$c4 + $l_sp / 2 + $end + $well_margin}]
 set tile [expr {$well_width + $well_space}]
 
-# channel risers evenly spaced: X input, node A, node B, Y input
+# risers evenly spaced: X input, node A, node B, Y input
 set riser_step [expr {$tile / 4.0}]
 set riser_x [snap_to_grid [expr {($tile - 3 * $pitch - $riser_step) / 2.0}]]
 set riser_a [snap_to_grid [expr {$riser_step - $node_offset - $riser_x}]]
@@ -181,17 +181,11 @@ set y_vss [expr {$y_n1 + 0.52}]
 set y_s0 [expr {$y_n1 + 1.04}]
 set y_s1 [expr {$y_s0 + $w_st}]
 set y_stub [expr {$y_s1 + 0.36}]
-set y_rail_p [expr {$y_p1 - 0.3}]
-set y_rail_n 0.75
+set y_pad_n [expr {$y_n1 + 1.1}]
+set y_rail_p 0.75
+set y_rail_n [expr {$y_p1 - 0.2}]
 set y_en_b_p [expr {$y_vss - 0.35}]
 set y_en_b_n [expr {$y_vss + 0.35}]
-set y_kick_well [expr {$y_s1 + 0.6}]
-set y_kick [expr {$y_kick_well + $well_margin + $end + $l_kk / 2}]
-set y_kick_tap [expr {$y_kick + $l_kk / 2 + $end + 0.27}]
-set y_kick_top [expr {$y_kick_tap + 0.5 + $well_margin}]
-set y_vdd $y_kick
-set y_en [expr {$y_kick_tap + 0.25}]
-set y_top [expr {$y_kick_top + 0.1}]
 set tap_low 0.2
 set tap_high [expr {$y_p1 - $w_lp - 0.13 - 0.2}]
 if {$tap_high - $tap_low < 0.42} {error "no room for the rail well tap below the latch pmos"}
@@ -210,9 +204,8 @@ proc tile_index {r k} {
 set ring_left [expr {-3 * $tile}]
 set ring_right [expr {3 * $tile}]
 
-# links from each node to the stage inputs of the next tile of its ring, on channel tracks below the tiles;
-# ring P's links are packed, and each track of ring P has a twin beside it carrying the same links of ring N,
-# which lie one tile further right, so that both rings see the same wiring
+# links from each node to the stage inputs of the next tile of its ring, ring P's on tracks below the tiles
+# and ring N's on tracks above them, so that no net of one ring crosses a link of the other
 set spans {}
 foreach k {1 2 3} {
     set left [expr {$ring_left + [tile_index p $k] * $tile}]
@@ -237,27 +230,50 @@ foreach span [lsort -real -index 1 $spans] {
     }
     if {!$placed} {lappend packed [list $span]}
 }
-# the longest links take the tracks nearest the tiles, and the rings take turns at the upper track of a twin
-set packed [lsort -decreasing -command {apply {{a b} {
-    set la [tcl::mathfunc::max {*}[lmap s $a {expr {[lindex $s 2] - [lindex $s 1]}}]]
-    set lb [tcl::mathfunc::max {*}[lmap s $b {expr {[lindex $s 2] - [lindex $s 1]}}]]
-    expr {$la < $lb ? -1 : $la > $lb}
+# track order from the tiles outwards, which keeps each node's complement off its neighbouring tracks and
+# puts the two longest links at the edges of the band
+set track_order {3 1 3_b 1_b 2_b}
+set packed [lsort -command {apply {{a b} {
+    expr {[lsearch $::track_order [lindex $a 0 0]] - [lsearch $::track_order [lindex $b 0 0]]}
 }}} $packed]
-set track_links {}
-foreach group $packed {
-    set twins {}
-    foreach r {p n} shift [list 0 $tile] {
-        lappend twins [lmap span $group {
-            lassign $span node x1 x2
-            list $r$node [expr {$x1 + $shift}] [expr {$x2 + $shift}]
-        }]
-    }
-    if {[llength $track_links] % 4 == 2} {set twins [lreverse $twins]}
-    lappend track_links {*}$twins
+if {[lsort [lmap group $packed {lindex $group 0 0}]] ne [lsort $track_order]} {
+    error "tracks [lmap group $packed {lmap span $group {lindex $span 0}}] do not match the track order"
 }
-set track_count [llength $track_links]
+set band [llength $packed]
+
+# ring N's band mirrors ring P's about y_mirror, chosen so that a node's two risers are as long in one ring
+# as in the other (ring P's node and input contacts sit at 0.3 and pad_y, ring N's at y_stub and y_pad_n)
+# a grounded line of local interconnect runs between each band and the tiles, and each band's plates reach
+# 0.5 past its tracks
 set track_pitch 0.6
-set track_top -0.85
+set shield_gap 0.8
+set y_mirror [expr {(0.3 + $pad_y + $y_stub + $y_pad_n) / 2.0}]
+set y_shield_n [expr {$y_stub + 0.42}]
+set y_shield_p [expr {$y_mirror - $y_shield_n}]
+set y_edge_p [expr {$y_shield_p - $shield_gap + 0.5}]
+set y_edge_n [expr {$y_mirror - $y_edge_p}]
+if {$y_edge_n < $y_stub + $via2 + 0.3} {error "ring N's plates reach ring P's stub contacts"}
+proc track_y {r t} {
+    global y_edge_p y_mirror track_pitch
+    set y [expr {$y_edge_p - 0.5 - $t * $track_pitch}]
+    return [expr {$r eq "p" ? $y : $y_mirror - $y}]
+}
+set y_foot_p [expr {[track_y p [expr {$band - 1}]] - 0.5}]
+set y_foot_n [expr {$y_mirror - $y_foot_p}]
+
+# start kicks above ring N's band
+set y_kick_well [expr {$y_foot_n + 0.6}]
+set y_kick [expr {$y_kick_well + $well_margin + $end + $l_kk / 2}]
+set y_kick_tap [expr {$y_kick + $l_kk / 2 + $end + 0.27}]
+set y_vdd [expr {$y_kick - 0.7}]
+set y_en [expr {$y_kick_tap + 0.25}]
+set y_port $y_foot_n
+
+# walls at the gap centres
+set walls {}
+for {set i 0} {$i <= 6} {incr i} {
+    lappend walls [expr {$ring_left + $i * $tile - $well_space / 2.0}]
+}
 
 # unit cells, drawn by the kit's generators in its default units
 foreach {kind type w l} $sizes {
@@ -561,8 +577,26 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
         if {$candidates eq ""} {error "channel $channel: crossing risers leave no order for [lindex $result 1]"}
         lappend channel_split($channel) [lindex $candidates 0]
     }
-    dict set track $channel [lindex $result 1]
-    set slot_count($channel) [lindex $result 2]
+    lassign [lrange $result 1 2] slots count
+
+    # rails P and N on neighbouring slots get a vdd track between them
+    if {[dict exists $slots rail_p] && [dict exists $slots rail_n]} {
+        lassign [dict get $slots rail_p] level_p p1 p2
+        lassign [dict get $slots rail_n] level_n n1 n2
+        if {abs($level_p - $level_n) == 1 && $p1 < $n2 && $n1 < $p2} {
+            set upper [expr {max($level_p, $level_n)}]
+            dict for {name placed} $slots {
+                if {[lindex $placed 0] >= $upper} {
+                    dict set slots $name [lreplace $placed 0 0 [expr {[lindex $placed 0] + 1}]]
+                }
+            }
+            set x1 [expr {min([lindex [dict get $spine vdd] 0], max($p1, $n1))}]
+            dict set slots vdd/shield [list $upper $x1 [expr {min($p2, $n2)}]]
+            incr count
+        }
+    }
+    dict set track $channel $slots
+    set slot_count($channel) $count
 }
 
 # channel and row heights, bottom to top
@@ -575,8 +609,8 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
     set floor [expr {$row_base($channel) + $row_high($channel) + 0.6}]
 }
 
-# the ring tiles sit above the last channel, their own channel tracks clear of its spines
-set ring_y [expr {$ceiling + 0.4 + 3 + 0.16 - $track_top + ($track_count - 1) * $track_pitch}]
+# the ring tiles sit above the last channel, ring P's band clear of its spines
+set ring_y [expr {$ceiling + 0.4 + 3 + 0.16 - $y_foot_p}]
 
 # units, taps and wells
 proc tap {x y height type} {
@@ -673,8 +707,8 @@ dict for {channel nets} $track {
 
 # where each feed meets the ring tiles, and on which metal
 set feed_ends [dict create \
-    rail_p [list $y_rail_p m1] rail_n [list $y_rail_n m3] vss [list $y_vss m1] \
-    en_b_p [list $y_en_b_p m3] en_b_n [list $y_en_b_n m3] vdd [list $y_vdd m3] en [list $y_en m3]]
+    rail_p [list $y_rail_p m3] rail_n [list $y_rail_n m3] vss [list $y_vss m1] \
+    en_b_p [list $y_en_b_p m3] en_b_n [list $y_en_b_n m3] vdd [list $y_vdd m2] en [list $y_en m2]]
 
 dict for {net placed} $spine {
     set x [lindex $placed 0]
@@ -684,9 +718,11 @@ dict for {net placed} $spine {
     if {[dict exists $feed_ends $net]} {
         lassign [dict get $feed_ends $net] y layer
         set y2 [expr {$ring_y + $y + $via2}]
+        if {$layer ne "m3"} {
+            via via2 $x [expr {$ring_y + $y}] $via2
+        }
         if {$layer eq "m1"} {
             via via1 $x [expr {$ring_y + $y}] $via1
-            via via2 $x [expr {$ring_y + $y}] $via2
         }
     }
     rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
@@ -785,7 +821,7 @@ proc gate_column {x low pad high l_low l_high} {
 
 # start kick, a pmos with its gate along x and its pad on the node's column at pad_x
 proc kick {x pad_x} {
-    global w_kk l_kk end y_kick y_kick_well y_kick_tap well_margin
+    global w_kk l_kk end y_kick y_kick_well y_kick_tap well_margin y_vdd
     set half [expr {$w_kk / 2}]
     at pdiff [expr {$x - $half}] [expr {$y_kick - $l_kk / 2 - $end}] [expr {$x + $half}] [expr {$y_kick + $l_kk / 2 + $end}]
     set side [expr {$pad_x > $x ? 1 : -1}]
@@ -801,14 +837,87 @@ proc kick {x pad_x} {
     at nsd [expr {$x - 0.21}] $y_kick_tap [expr {$x + 0.21}] [expr {$y_kick_tap + 0.5}]
     contact_column nsc $x [expr {$y_kick_tap + 0.12}] [expr {$y_kick_tap + 0.38}]
     local_contact $x [expr {$y_kick_tap + 0.25}]
-    at m1 [expr {$x - 0.115}] [expr {$y_kick - $l_kk / 2 - 0.285}] [expr {$x + 0.115}] [expr {$y_kick_tap + 0.395}]
+    at m1 [expr {$x - 0.115}] [expr {$y_vdd - $::via1}] [expr {$x + 0.115}] [expr {$y_kick_tap + 0.395}]
     at nwell [expr {$x - 0.42}] $y_kick_well [expr {$x + 0.42}] [expr {$y_kick_tap + 0.5 + $well_margin}]
 }
 
-set riser_top [dict create]
-set riser_inputs [dict create]
+# shields on vss, painted before the tiles so that the rail contacts can open the plate
+proc clear {layer x1 y1 x2 y2} {
+    box values [snap_to_grid $x1] [snap_to_grid $y1] [snap_to_grid $x2] [snap_to_grid $y2]
+    erase $layer
+}
+
+proc line {layer y x1 x2 half} {
+    rect $layer $x1 [expr {$::ring_y + $y - $half}] $x2 [expr {$::ring_y + $y + $half}]
+}
+
+# metal 2 under the rail lines, where each rail crosses the other ring's tiles
+set rail_xs [list [expr {$c1 - $l_sp / 2 - $to_gate}] $x_c [expr {$c4 + $l_sp / 2 + $to_gate}]]
+set left_wall [lindex $walls 0]
+set right_wall [lindex $walls end]
+set plate_low [expr {$y_rail_p - $via2 - 0.3}]
+set plate_high [expr {$y_row_a + 0.3}]
+rect m2 [expr {$left_wall - $via1}] [expr {$ring_y + $plate_low}] [expr {$right_wall + $via1}] [expr {$ring_y + $plate_high}]
+foreach item $tiles {
+    lassign $item r k
+    set x0 [expr {$ring_left + [tile_index $r $k] * $tile}]
+    set y [expr {$ring_y + ($r eq "p" ? $y_rail_p : $y_rail_n)}]
+    set half [expr {$via2 + 0.3}]
+    foreach x $rail_xs {
+        clear m2 [expr {$x0 + $x - $half}] [expr {$y - $half}] [expr {$x0 + $x + $half}] [expr {$y + $half}]
+    }
+}
+
+# metal 2 over each band where it passes the other ring's tiles, which ring P's stubs cross in ring N's band
+foreach r {p n} ys [list [list $y_foot_p $y_edge_p] [list $y_edge_n $y_foot_n]] {
+    set y1 [expr {$ring_y + [lindex $ys 0]}]
+    set y2 [expr {$ring_y + [lindex $ys 1]}]
+    for {set i [expr {$r eq "p"}]} {$i < 6} {incr i 2} {
+        rect m2 [expr {[lindex $walls $i] - 0.1}] $y1 [expr {[lindex $walls [expr {$i + 1}]] + 0.1}] $y2
+    }
+}
+
+# walls between the tiles: metal 1 through the bands, local interconnect and poly beside the tiles, and
+# metal 2 from the plate to ring N's band
+foreach y [list $y_shield_p $y_shield_n] {
+    line li $y [expr {$left_wall - 0.1}] [expr {$right_wall + 0.1}] 0.085
+}
+foreach x $walls {
+    set origin_x $x
+    set origin_y $ring_y
+    at li -0.085 $y_shield_p 0.085 $y_shield_n
+    at poly -0.075 [expr {$y_edge_p + 0.3}] 0.075 [expr {$y_edge_n - 0.3}]
+    at m1 -0.1 $y_foot_p 0.1 $y_foot_n
+    at m2 -0.1 [expr {$plate_high - 0.1}] 0.1 $y_edge_n
+    foreach y [list [expr {$y_edge_p + 0.45}] [expr {$y_edge_n - 0.45}]] {
+        poly_contact 0 $y
+    }
+    foreach y [list $y_shield_p $y_shield_n] {
+        local_contact 0 $y
+    }
+    foreach y [list [expr {($y_rail_n + $y_rail_p) / 2.0}] [expr {$y_foot_p + 0.2}] [expr {$y_foot_n - 0.2}]] {
+        via_at via1 0 $y $via1
+    }
+}
+set origin_x 0
+set origin_y 0
+
+# contacts from local interconnect up to metal 2, or to metal 4
+proc stack {x y top} {
+    local_contact $x $y
+    via_at via1 $x $y $::via1
+    if {$top eq "m4"} {
+        at m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        via_at via2 $x $y $::via2
+        via_at via3 $x $y $::via2
+    }
+}
+
+set riser_ends [dict create]
 set kick_ends [dict create]
 set kick_offset [expr {$w_kk / 2 + 0.32}]
+set pad_top [expr {$well_margin + $end + 0.09}]
+set stub_step 0.2
 foreach item $tiles {
     lassign $item r k
     set i [tile_index $r $k]
@@ -824,26 +933,29 @@ foreach item $tiles {
     contact_column nsc $x_c [expr {$tap_low + 0.12}] [expr {$tap_high - 0.12}]
     at li [expr {$x_c - 0.085}] $tap_low [expr {$x_c + 0.085}] $y_p1
 
-    # rail contacts on this ring's line only, rail P on metal 1 at the top of the row and rail N on metal 3 at its foot
-    foreach x [list [expr {$c1 - $l_sp / 2 - $to_gate}] $x_c [expr {$c4 + $l_sp / 2 + $to_gate}]] {
-        if {$r eq "p"} {
-            local_contact $x $y_rail_p
-        } else {
-            local_contact $x $y_rail_n
-            via_at via1 $x $y_rail_n $via1
-            via_at via2 $x $y_rail_n $via2
-        }
+    # rail contacts, up to this ring's line on metal 3, rail P's at the foot of the row and rail N's at its top
+    set y_rail [expr {$r eq "p" ? $y_rail_p : $y_rail_n}]
+    foreach x $rail_xs {
+        local_contact $x $y_rail
+        via_at via1 $x $y_rail $via1
+        via_at via2 $x $y_rail $via2
     }
 
     # nmos row, facing the pmos row across the gap
     strip ndiff ndc $y_n0 1 [list [list $c1 $l_sn $w_sn] [list $c2 $l_ln $w_ln] [list $c3 $l_ln $w_ln] [list $c4 $l_sn $w_sn]] \
         [list [expr {$c1 - $l_sn / 2 - $to_gate}] $x_a $x_c $x_b [expr {$c4 + $l_sn / 2 + $to_gate}]]
 
-    # gates: stage inputs with their pads below the pmos row, latch gates with their pads in the gap
+    # gates: stage inputs with their pads below the pmos row in ring P and above the stop row in ring N,
+    # latch gates with their pads in the gap
     set y_mid [expr {($y_row_a + $y_row_b) / 2}]
-    foreach x [list $c1 $c4] {
-        gate_column $x [expr {$pad_y - 0.165}] $y_mid [expr {$y_n0 + $w_sn + 0.13}] $l_sp $l_sn
-        poly_contact $x $pad_y
+    foreach x [list $c1 $c4] pad [list $pad_top [expr {$well_width - $pad_top}]] {
+        if {$r eq "p"} {
+            gate_column $x [expr {$pad_y - 0.165}] $y_mid [expr {$y_n0 + $w_sn + 0.13}] $l_sp $l_sn
+            poly_contact $x $pad_y
+        } else {
+            gate_column $x [expr {$y_p1 - $w_sp - 0.13}] $y_mid $y_pad_n $l_sp $l_sn
+            poly_contact $pad $y_pad_n
+        }
     }
     gate_column $c2 [expr {$y_p1 - $w_lp - 0.13}] $y_row_b [expr {$y_n0 + $w_ln + 0.13}] $l_lp $l_ln
     gate_column $c3 [expr {$y_p1 - $w_lp - 0.13}] $y_row_a [expr {$y_n0 + $w_ln + 0.13}] $l_lp $l_ln
@@ -879,76 +991,92 @@ foreach item $tiles {
     at m2 [expr {$x_c - 0.07}] $y_line [expr {$x_c + 0.07}] $y_stub
     via_at via2 $x_c $y_line $via2
 
-    # node columns: from the pmos drains through the gap, the nmos drains and the stop drains to the stubs
+    # node columns from the pmos drains through the gap, the nmos drains and the stop drains to the head,
+    # with ring P's links taken at the foot and ring N's at the head
     foreach node [list $r$k $r${k}_b] x [list $x_a $x_b] side {1 -1} input [list $r$previous $r${previous}_b] \
-        gate [list $c1 $c4] {
+        gate [list $c1 $c4] pad [list $pad_top [expr {$well_width - $pad_top}]] {
         at li [expr {$x - 0.085}] -0.02 [expr {$x + 0.085}] [expr {$y_stub + 0.165}]
-
-        # down to the channel: the node's riser and the riser of the stage input it receives
         set riser [expr {$x + $side * $riser_a}]
-        local_contact $x 0.3
-        at m1 [expr {min($x, $riser) - 0.07}] 0.23 [expr {max($x, $riser) + 0.07}] 0.37
-        dict set riser_top $node [list [expr {$origin_x + $riser}] [expr {$origin_y + 0.37}]]
-        set riser [expr {$gate - $side * $riser_x}]
-        local_contact $gate $pad_y
-        at m1 [expr {min($gate, $riser) - 0.07}] [expr {$pad_y - 0.07}] [expr {max($gate, $riser) + 0.07}] [expr {$pad_y + 0.07}]
-        dict lappend riser_inputs $input [list [expr {$origin_x + $riser}] [expr {$origin_y + $pad_y + 0.07}]]
+        set input_riser [expr {$gate - $side * $riser_x}]
+        if {$r eq "p"} {
+            local_contact $x 0.3
+            at m1 [expr {min($x, $riser) - 0.07}] 0.23 [expr {max($x, $riser) + 0.07}] 0.37
+            dict lappend riser_ends $node [list [expr {$origin_x + $riser}] [expr {$origin_y + 0.3}]]
+            local_contact $gate $pad_y
+            at m1 [expr {min($gate, $input_riser) - 0.07}] [expr {$pad_y - 0.07}] [expr {max($gate, $input_riser) + 0.07}] [expr {$pad_y + 0.07}]
+            dict lappend riser_ends $input [list [expr {$origin_x + $input_riser}] [expr {$origin_y + $pad_y}]]
+        } else {
+            at m1 [expr {min($x, $riser) - 0.07}] [expr {$y_stub - 0.07}] [expr {max($x, $riser) + 0.07}] [expr {$y_stub + 0.07}]
+            dict lappend riser_ends $node [list [expr {$origin_x + $riser}] [expr {$origin_y + $y_stub}]]
+            local_contact $pad $y_pad_n
+            at m1 [expr {min($pad, $input_riser) - 0.07}] [expr {$y_pad_n - 0.07}] [expr {max($pad, $input_riser) + 0.07}] [expr {$y_pad_n + 0.07}]
+            dict lappend riser_ends $input [list [expr {$origin_x + $input_riser}] [expr {$origin_y + $y_pad_n}]]
+        }
 
-        # up to the edge
-        local_contact $x $y_stub
-        via_at via1 $x $y_stub $via1
-        at m2 [expr {$x - 0.07}] $y_stub [expr {$x + 0.07}] $y_top
-        at m2 [expr {$x - 0.07}] [expr {$y_top - 0.3}] [expr {$x + 0.07}] $y_top
-        label $node c m2
+        # stubs to the top edge, ring P's on metal 4 over the plate in ring N's band
+        # ring P's stubs step out from the node columns and ring N's riser runs on beside its stub, so that
+        # both rings carry the same wiring and the same coupling between complementary nodes
+        set y_end [expr {$k == 1 ? $y_kick : $y_port}]
+        if {$r eq "p"} {
+            set stub_x [expr {$x - $side * $stub_step}]
+            stack $x $y_stub m4
+            foreach y [list $y_stub $y_end] {
+                at m4 [expr {min($x, $stub_x) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $stub_x) + 0.15}] [expr {$y + 0.15}]
+            }
+            at m4 [expr {$stub_x - 0.15}] $y_stub [expr {$stub_x + 0.15}] $y_end
+            set stub m4
+        } else {
+            set stub_x $x
+            stack $x $y_stub m2
+            at m2 [expr {$x - 0.07}] $y_stub [expr {$x + 0.07}] $y_port
+            at m1 [expr {$riser - 0.07}] $y_stub [expr {$riser + 0.07}] $y_end
+            set stub m2
+        }
+        at $stub [expr {$stub_x - 0.07}] [expr {$y_port - 0.3}] [expr {$stub_x + 0.07}] $y_port
+        label $node c $stub
         port make [expr {[lsearch $ports $node] + 1}]
 
         if {$k == 1} {
             set kick_x [expr {$x - $side * $kick_offset}]
             kick $kick_x $x
-            at li [expr {$x - 0.085}] $y_stub [expr {$x + 0.085}] [expr {$y_kick + 0.165}]
-            set y_feed [expr {$side > 0 ? $y_vdd : $y_en}]
-            via_at via1 $kick_x $y_feed $via1
-            via_at via2 $kick_x $y_feed $via2
+            if {$r eq "p"} {
+                stack $x $y_kick m4
+            } else {
+                local_contact $x $y_kick
+                at m1 [expr {min($x, $riser) - 0.07}] [expr {$y_kick - 0.07}] [expr {max($x, $riser) + 0.07}] [expr {$y_kick + 0.07}]
+            }
+            via_at via1 $kick_x [expr {$side > 0 ? $y_vdd : $y_en}] $via1
             dict lappend kick_ends [expr {$side > 0 ? "vdd" : "en"}] [expr {$origin_x + $kick_x}]
         }
     }
 }
 
-# ring lines, the rails only over the tiles of their own ring, the static lines across every tile
-proc line {layer y x1 x2 half} {
-    rect $layer $x1 [expr {$::ring_y + $y - $half}] $x2 [expr {$::ring_y + $y + $half}]
-}
-
+# ring lines from their feeds to the last tile that takes them
 set tiles_end [expr {$ring_right - $well_space}]
 set kicks_end [expr {[tcl::mathfunc::max {*}[dict get $kick_ends vdd] {*}[dict get $kick_ends en]] + $via2}]
-line m1 $y_rail_p [dict get $feeds rail_p] [expr {$tiles_end - $tile}] 0.15
+line m3 $y_rail_p [dict get $feeds rail_p] [expr {$tiles_end - $tile}] 0.15
 line m3 $y_rail_n [expr {$ring_left + $tile}] [dict get $feeds rail_n] 0.15
-line m1 $y_vss [dict get $feeds vss] $tiles_end 0.15
+line m1 $y_vss [dict get $feeds vss] [expr {$right_wall + 0.1}] 0.15
 line m3 $y_en_b_p [dict get $feeds en_b_p] $tiles_end 0.15
 line m3 $y_en_b_n $ring_left [dict get $feeds en_b_n] 0.15
-line m3 $y_vdd [dict get $feeds vdd] $kicks_end 0.15
-line m3 $y_en [dict get $feeds en] $kicks_end 0.15
+line m2 $y_vdd [dict get $feeds vdd] $kicks_end 0.15
+line m2 $y_en [dict get $feeds en] $kicks_end 0.15
 
-# channel tracks below the tiles, metal 1 risers from the tiles, local interconnect and metal 2 tracks in turn
+# tracks on local interconnect, metal 1 risers from the tiles
 set origin_x 0
 set origin_y 0
-for {set t 0} {$t < $track_count} {incr t} {
-    set y [expr {$ring_y + $track_top - $t * $track_pitch}]
-    foreach span [lindex $track_links $t] {
-        lassign $span net x1 x2
-        set ends [list [dict get $riser_top $net] {*}[dict get $riser_inputs $net]]
-        if {$t % 2 == 0} {
+foreach r {p n} shift [list 0 $tile] {
+    for {set t 0} {$t < $band} {incr t} {
+        set y [expr {$ring_y + [track_y $r $t]}]
+        foreach span [lindex $packed $t] {
+            lassign $span node x1 x2
+            set x1 [expr {$x1 + $shift}]
+            set x2 [expr {$x2 + $shift}]
             rect li [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
-        } else {
-            rect m2 [expr {$x1 - 0.07}] [expr {$y - 0.07}] [expr {$x2 + 0.07}] [expr {$y + 0.07}]
-        }
-        foreach point $ends {
-            lassign $point x y0
-            rect m1 [expr {$x - 0.07}] $y [expr {$x + 0.07}] $y0
-            if {$t % 2 == 0} {
+            foreach point [dict get $riser_ends $r$node] {
+                lassign $point x y0
+                rect m1 [expr {$x - 0.07}] [expr {min($y, $y0)}] [expr {$x + 0.07}] [expr {max($y, $y0)}]
                 local_contact $x $y
-            } else {
-                via_at via1 $x $y $via1
             }
         }
     }

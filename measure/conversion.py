@@ -8,6 +8,7 @@ from measure.rings import highest_frequency, ring_frequency, ring_outputs
 from measure.waves import read_vcd, read_wrdata
 
 FULL_SCALE = 0.125
+OVER_RANGE = 1.2
 
 
 def main():
@@ -25,8 +26,14 @@ def main():
             return "other"
         return "positive" if level > 0 else "negative"
 
+    # conversions at full scale before the first over-range one are steady, those after it recover
     found = conversions(waves)
-    sides = group([c for c in found if side(c) != "other"], side)
+    over = [c for c in found if abs(input_at(c)) > OVER_RANGE * FULL_SCALE]
+    if not over:
+        raise SystemExit("no conversion over range")
+    first_over = min(c.sample for c in over)
+    sides = group([c for c in found if side(c) != "other" and c.sample < first_over], side)
+    recovering = [c for c in found if side(c) != "other" and c.sample > first_over]
     for needed in ("positive", "negative"):
         if needed not in sides:
             raise SystemExit(f"no conversions at the {needed} full-scale input")
@@ -35,6 +42,15 @@ def main():
     report("count_span", count_span(positive, negative))
     report("count_positive", float(np.mean(positive)))
     report("count_negative", float(np.mean(negative)))
+
+    # over range the codes must clamp, and the next in-range conversion must read its steady count
+    steady = {"positive": float(np.mean(positive)), "negative": float(np.mean(negative))}
+    beyond = {name: [c.dout for c in over if (input_at(c) > 0) == (name == "positive")] for name in steady}
+    if not beyond["positive"] or not beyond["negative"] or len(recovering) < 2:
+        raise SystemExit(f"over range: {len(beyond['positive'])} positive, {len(beyond['negative'])} negative, "
+                         f"{len(recovering)} recovering conversions; one, one and two needed")
+    report("overrange_counts", min(np.mean(beyond["positive"]) - steady["positive"], steady["negative"] - np.mean(beyond["negative"])))
+    report("recovery_counts", max(abs(c.dout - steady[side(c)]) for c in recovering))
 
     rings = {name: ring_outputs(waves, name) for name in ("p", "n", "t")}
     spans = [(c.sample + 30e-9, c.sample + 140e-9) for members in sides.values() for c in members]
@@ -60,14 +76,16 @@ def main():
         difference = ring_frequency(rings["p"], *span) - ring_frequency(rings["n"], *span)
         report(f"fdiff_{name}_mhz", difference / 1e6)
 
-    # quantization, every conversion against its own window
+    # quantization, every conversion before the first over range against its own window;
+    # over range a ring may stop and have no frequency to predict from
     predictions = []
-    for conversion in found:
+    in_range = [c for c in found if c.sample < first_over]
+    for conversion in in_range:
         frame = window_of(frames, conversion)
         p_hz = ring_frequency(rings["p"], frame.start, frame.stop)
         n_hz = ring_frequency(rings["n"], frame.start, frame.stop)
         predictions.append(predicted_count(p_hz, n_hz, frame.length))
-    rms, worst = count_errors([c.dout for c in found], predictions)
+    rms, worst = count_errors([c.dout for c in in_range], predictions)
     report("quantization_rms_counts", rms)
     report("quantization_worst_counts", worst)
 

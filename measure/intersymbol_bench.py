@@ -22,26 +22,17 @@ def main():
                 return level, stop - start
         raise SystemExit(f"the sample at {conversion.sample:.4g} s lies on an input edge")
 
-    # every in-range conversion after the first over-range one is a recovery
     steady = {+1: [], -1: []}
     alternating = []
-    overrange = {+1: [], -1: []}
-    recovery = {+1: [], -1: []}
     for conversion in conversions(waves):
         level, length = stretch_of(conversion)
         sign = 1 if level > 0 else -1
-        if abs(level) > FULL_SCALE * 1.2:
-            overrange[sign].append(conversion.dout)
-        elif abs(abs(level) - FULL_SCALE) < 1e-3:
-            if overrange[1] or overrange[-1]:
-                recovery[sign].append(conversion.dout)
-            elif length > STEADY:
+        if abs(abs(level) - FULL_SCALE) < 1e-3:
+            if length > STEADY:
                 steady[sign].append(conversion)
             else:
                 alternating.append((sign, conversion))
-    for name, found, needed in (("steady +", steady[1], 4), ("steady -", steady[-1], 4), ("alternating", alternating, 6),
-                                ("overrange +", overrange[1], 2), ("overrange -", overrange[-1], 2),
-                                ("recovery +", recovery[1], 2), ("recovery -", recovery[-1], 2)):
+    for name, found, needed in (("steady +", steady[1], 4), ("steady -", steady[-1], 4), ("alternating", alternating, 6)):
         if len(found) < needed:
             raise SystemExit(f"{len(found)} conversions in {name}, {needed} needed")
 
@@ -52,8 +43,6 @@ def main():
     report("isi_mean_counts", max(means))
     report("steady_positive", reference[1])
     report("steady_negative", reference[-1])
-    report("overrange_counts", min(np.mean(overrange[1]) - reference[1], reference[-1] - np.mean(overrange[-1])))
-    report("recovery_counts", max(abs(dout - reference[sign]) for sign in (1, -1) for dout in recovery[sign]))
 
     rings = {name: ring_outputs(waves, name) for name in ("p", "n")}
     last = alternating[-1][1]

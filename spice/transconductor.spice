@@ -14,10 +14,13 @@ xtail_n source_n nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 as=4.64 ad=
 
 * diode loads and ring mirrors
 * l 0.5 holds the mirror ratio within 5% from 1.62 to 1.98 V, where l 0.25 moved it by 40%
-xload_p load_p load_p vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 as=14.5 ad=14.5 ps=205.8 pd=205.8
-xload_n load_n load_n vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=10 as=14.5 ad=14.5 ps=205.8 pd=205.8
-xmirror_p out_p load_p vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=22 as=31.9 ad=31.9 ps=452.8 pd=452.8 $ 2.2 times the load current
-xmirror_n out_n load_n vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=0.5 nf=22 as=31.9 ad=31.9 ps=452.8 pd=452.8
+* 7 um fingers: with 10 um ones the drawn load node's capacitance put a pole near 50 MHz and the
+* extracted core settled to 0.84% in 10 ns; 7 um ones give 0.20%, while the pair's least
+* drain-source voltage falls from 105 to 89 mV at ss, 1.62 V, -40 C
+xload_p load_p load_p vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 as=10.15 ad=10.15 ps=145.8 pd=145.8
+xload_n load_n load_n vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.5 nf=10 as=10.15 ad=10.15 ps=145.8 pd=145.8
+xmirror_p out_p load_p vdd vdd sky130_fd_pr__pfet_01v8 w=154 l=0.5 nf=22 as=22.33 ad=22.33 ps=320.76 pd=320.76 $ 2.2 times the load current
+xmirror_n out_n load_n vdd vdd sky130_fd_pr__pfet_01v8 w=154 l=0.5 nf=22 as=22.33 ad=22.33 ps=320.76 pd=320.76
 
 * shunt sources, three units (15 uA) each
 xshunt_p shunt_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74

@@ -218,8 +218,10 @@ def write_input(path, levels, end, first=200 * NS):
 
 # conversion
 
-def conversion_run(folder, counts, vin_step=1700 * NS, end=2650 * NS):
-    """Input +125 mV then -125 mV, and a 50 MHz timer whose windows run 2 to 122 ns after each sample."""
+def conversion_run(folder, counts, levels=None, end=None):
+    """Input +125 mV then -125 mV and over range, and a 50 MHz timer whose windows run 2 to 122 ns after each sample."""
+    levels = levels or [FS] * len(POSITIVE) + [-FS] * (len(counts) - len(POSITIVE))
+    end = end or 200 * NS * (len(counts) + 1) + 50 * NS
     samples, signals = frames(counts, end)
     signals.update(bus("d_m", 10, [(350 * NS, 218)]))
 
@@ -233,30 +235,42 @@ def conversion_run(folder, counts, vin_step=1700 * NS, end=2650 * NS):
     signals.update(ring("n", [(0, 40e6), (1750 * NS, 40e6), (1750 * NS, 60e6)], end))
     signals.update(ring("t", [(0, 50e6)], end))
     write_vcd(folder / "frames.vcd", signals)
-
-    (folder / "input.txt").write_text(
-        " time              diff\n"
-        " 0.0000000000e+00  1.2500000000e-01\n"
-        f" {vin_step:.10e}  1.2500000000e-01\n"
-        f" {vin_step + 0.1 * NS:.10e} -1.2500000000e-01\n"
-        f" {end:.10e} -1.2500000000e-01\n")
+    write_input(folder / "input.txt", levels, end)
 
 
+FS = 0.125
+OVER = 0.1875
 POSITIVE = [0, 40, 120, 150, 163, 164, 163, 164]
 NEGATIVE = [-162, -163, -162, -162]
+BEYOND = [(OVER, 200), (FS, 160), (-OVER, -190), (-FS, -167)]
+
+
+def conversion_counts(beyond=BEYOND):
+    counts = POSITIVE + NEGATIVE + [count for _, count in beyond]
+    levels = [FS] * len(POSITIVE) + [-FS] * len(NEGATIVE) + [level for level, _ in beyond]
+    return counts, levels
+
+
+def conversion_figures(monkeypatch, tmp_path, capsys, beyond=BEYOND):
+    counts, levels = conversion_counts(beyond)
+    conversion_run(tmp_path, counts, levels)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    main_of("conversion")()
+    return figures(capsys.readouterr().out)
 
 
 def test_conversion_known_answer(monkeypatch, tmp_path, capsys):
     # the first four positive counts average 77.5, the last four 163.5; each window of 120 ns
-    # predicts 6 x 18 MHz x 120 ns = 12.96 counts up to 1000 ns, then 14.4 and -14.4
-    conversion_run(tmp_path, POSITIVE + NEGATIVE)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    main_of("conversion")()
-    errors = np.array(POSITIVE + NEGATIVE) - np.array([12.96] * 5 + [14.4] * 3 + [-14.4] * 4)
-    same_figures(figures(capsys.readouterr().out), {
+    # predicts 6 x 18 MHz x 120 ns = 12.96 counts up to 1000 ns, then 14.4 and -14.4; over range
+    # the codes pass the steady ones by 36.5 and 27.75, and the recovering ones miss them by 3.5 and 4.75
+    counts, _ = conversion_counts()
+    errors = np.array(counts[:12]) - np.array([12.96] * 5 + [14.4] * 3 + [-14.4] * 4)
+    same_figures(conversion_figures(monkeypatch, tmp_path, capsys), {
         "count_span": 325.75,
         "count_positive": 163.5,
         "count_negative": -162.25,
+        "overrange_counts": 27.75,
+        "recovery_counts": 4.75,
         "ring_max_mhz": 60.0,
         "m": 218,
         "timer_mhz": 50.0,
@@ -268,31 +282,47 @@ def test_conversion_known_answer(monkeypatch, tmp_path, capsys):
     }, rel=1e-6)
 
 
+def test_overrange_and_recovery_worst_on_either_side(monkeypatch, tmp_path, capsys):
+    found = conversion_figures(monkeypatch, tmp_path, capsys, beyond=[(OVER, 170), (FS, 157), (-OVER, -200), (-FS, -163)])
+    assert found["overrange_counts"] == pytest.approx(6.5, rel=1e-9)
+    assert found["recovery_counts"] == pytest.approx(6.5, rel=1e-9)
+
+
+def test_overrange_falling_short_goes_negative(monkeypatch, tmp_path, capsys):
+    found = conversion_figures(monkeypatch, tmp_path, capsys, beyond=[(OVER, 150), (FS, 163), (-OVER, -200), (-FS, -162)])
+    assert found["overrange_counts"] == pytest.approx(-13.5, rel=1e-9)
+
+
 def test_conversion_with_a_short_side_fails(monkeypatch, tmp_path):
-    conversion_run(tmp_path, POSITIVE + NEGATIVE[:3], end=2450 * NS)
-    assert "{'negative': 3}" in failure("conversion", monkeypatch, tmp_path)
+    counts, levels = conversion_counts()
+    del counts[9:12], levels[9:12]
+    conversion_run(tmp_path, counts, levels)
+    assert "{'negative': 1}" in failure("conversion", monkeypatch, tmp_path)
 
 
-def test_conversion_without_a_negative_side_fails(monkeypatch, tmp_path):
-    conversion_run(tmp_path, POSITIVE + NEGATIVE, vin_step=3000 * NS)
-    assert "negative" in failure("conversion", monkeypatch, tmp_path)
+def test_conversion_without_over_range_fails(monkeypatch, tmp_path):
+    conversion_run(tmp_path, POSITIVE + NEGATIVE)
+    assert "no conversion over range" in failure("conversion", monkeypatch, tmp_path)
+
+
+def test_conversion_without_recovery_fails(monkeypatch, tmp_path):
+    counts, levels = conversion_counts(beyond=[(OVER, 200), (-OVER, -190)])
+    conversion_run(tmp_path, counts, levels)
+    assert "0 recovering" in failure("conversion", monkeypatch, tmp_path)
 
 
 # intersymbol
 
-FS = 0.125
-OVER = 0.1875
 ALTERNATING = [(FS, 160), (-FS, -161), (FS, 164), (-FS, -163), (FS, 163), (-FS, -158), (FS, 162), (-FS, -162)]
 
 
-def intersymbol_run(folder, recovery_positive=(160, 163), recovery_negative=(-162, -168), recovering=True):
-    """Steady, alternating, over-range and recovery samples every 200 ns from 200 ns."""
+def intersymbol_run(folder, alternating=ALTERNATING):
+    """Steady and alternating samples every 200 ns from 200 ns."""
     samples = [(FS, count) for count in (163, 164, 163, 164)] + [(-FS, count) for count in (-162, -163, -162, -163)]
-    samples += ALTERNATING
-    samples += [(OVER, 200), (OVER, 201)]
-    samples += [(FS, count) for count in recovery_positive] * recovering
-    samples += [(-OVER, -190), (-OVER, -192)]
-    samples += [(-FS, count) for count in recovery_negative] * recovering
+    samples += alternating
+
+    # the input returns to zero after the last alternating sample, whose stretch would otherwise look steady
+    samples += [(0.0, 0)]
     end = 200 * NS * (len(samples) + 1) + 50 * NS
     _, signals = frames([count for _, count in samples], end)
 
@@ -311,26 +341,25 @@ def intersymbol_figures(monkeypatch, tmp_path, capsys, **options):
 
 
 def test_intersymbol_known_answer(monkeypatch, tmp_path, capsys):
-    # steady means 163.5 and -162.5; the alternating means are 162.25 and -161, the over-range 200.5 and -191
+    # steady means 163.5 and -162.5; the alternating means are 162.25 and -161
     same_figures(intersymbol_figures(monkeypatch, tmp_path, capsys), {
         "isi_counts": 4.5,
         "isi_mean_counts": 1.5,
         "steady_positive": 163.5,
         "steady_negative": -162.5,
-        "overrange_counts": 28.5,
-        "recovery_counts": 5.5,
         "fdiff_last_mhz": 30.0,
     }, rel=1e-9)
 
 
-def test_recovery_worst_on_either_side(monkeypatch, tmp_path, capsys):
-    found = intersymbol_figures(monkeypatch, tmp_path, capsys, recovery_positive=(157, 163), recovery_negative=(-162, -160))
-    assert found["recovery_counts"] == pytest.approx(6.5, rel=1e-9)
+def test_intersymbol_worst_on_either_side(monkeypatch, tmp_path, capsys):
+    swapped = [(FS, 163), (-FS, -156)] + ALTERNATING[2:]
+    found = intersymbol_figures(monkeypatch, tmp_path, capsys, alternating=swapped)
+    assert found["isi_counts"] == pytest.approx(6.5, rel=1e-9)
 
 
-def test_intersymbol_without_recovery_fails(monkeypatch, tmp_path):
-    intersymbol_run(tmp_path, recovering=False)
-    assert "0 conversions in recovery +, 2 needed" in failure("intersymbol_bench", monkeypatch, tmp_path)
+def test_intersymbol_without_alternation_fails(monkeypatch, tmp_path):
+    intersymbol_run(tmp_path, alternating=ALTERNATING[:4])
+    assert "4 conversions in alternating, 6 needed" in failure("intersymbol_bench", monkeypatch, tmp_path)
 
 
 # settling

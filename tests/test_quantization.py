@@ -124,6 +124,9 @@ HALF_CYCLES = {SAMPLES[4]: 47, SAMPLES[9]: 45}
 ERRORS = [0, 1, -1, 0, None, 2, 0, 0, 0, None, 0, -1]
 TIMER_FIRST = 1.1 * NS
 
+# then +187.5, +125, -187.5 and -125 mV, with counts past full scale and after it
+OVER = [(2600 * NS, 200), (2800 * NS, 152), (3000 * NS, -198), (3200 * NS, -151)]
+
 
 def count_window(sample):
     half = TIMER / 2
@@ -140,19 +143,20 @@ def douts():
     return [round(prediction(sample)) + (error or 0) for sample, error in zip(SAMPLES, ERRORS)]
 
 
-def synthetic_run(folder, end=2650 * NS, window_lag=2 * TIMER + LAG):
+def synthetic_run(folder, end=3450 * NS, window_lag=2 * TIMER + LAG):
     clock = []
     for edge in np.arange(200, end / NS, 200) * NS:
         clock += [(edge, "1"), (edge + 100 * NS, "0")]
     valid, window = [], []
-    for sample in SAMPLES:
+    for sample in SAMPLES + [sample for sample, _ in OVER]:
         valid += [(sample + 176 * NS, "1"), (sample + 196 * NS, "0")]
         start, stop = count_window(sample)
         window += [(start + window_lag, "1"), (stop + window_lag, "0")]
 
     signals = {"d_clk": ("0", clock), "d_valid": ("0", valid), "d_window": ("0", window),
                "d_mode1": ("0", []), "d_mode0": ("0", [])}
-    signals.update(bus("d_dout", 10, [(sample + 176 * NS, count % 1024) for sample, count in zip(SAMPLES, douts())]))
+    results = list(zip(SAMPLES, douts())) + OVER
+    signals.update(bus("d_dout", 10, [(sample + 176 * NS, count % 1024) for sample, count in results]))
     signals.update(bus("d_m", 10, [(350 * NS, 221)]))
     signals.update(ring("p", 0.37 * NS, [(0, 300e6), (1750 * NS, 100e6)], end))
     signals.update(ring("n", 0.81 * NS, [(0, 100e6), (1750 * NS, 300e6)], end))
@@ -164,6 +168,14 @@ def synthetic_run(folder, end=2650 * NS, window_lag=2 * TIMER + LAG):
         " 0.0000000000e+00  1.2500000000e-01\n"
         f" {1700 * NS:.10e}  1.2500000000e-01\n"
         f" {1700.1 * NS:.10e} -1.2500000000e-01\n"
+        f" {2500 * NS:.10e} -1.2500000000e-01\n"
+        f" {2500.1 * NS:.10e}  1.8750000000e-01\n"
+        f" {2700 * NS:.10e}  1.8750000000e-01\n"
+        f" {2700.1 * NS:.10e}  1.2500000000e-01\n"
+        f" {2900 * NS:.10e}  1.2500000000e-01\n"
+        f" {2900.1 * NS:.10e} -1.8750000000e-01\n"
+        f" {3100 * NS:.10e} -1.8750000000e-01\n"
+        f" {3100.1 * NS:.10e} -1.2500000000e-01\n"
         f" {end:.10e} -1.2500000000e-01\n")
 
 
@@ -199,6 +211,8 @@ def test_conversion_known_answer(monkeypatch, tmp_path, capsys):
         "fdiff_negative_mhz": -200.0,
         "quantization_rms_counts": math.sqrt(np.mean(np.square(errors))),
         "quantization_worst_counts": 2.0,
+        "overrange_counts": min(200 - (153 + 152 + 150 + 150) / 4, -(150 + 147 + 150 + 151) / 4 + 198),
+        "recovery_counts": max(abs(152 - (153 + 152 + 150 + 150) / 4), abs(-151 + (150 + 147 + 150 + 151) / 4)),
     }, rel=1e-5)
 
 
