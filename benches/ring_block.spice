@@ -27,7 +27,9 @@ cpin_2_b ph2_b 0 25f
 cpin_3_b ph3_b 0 25f
 
 * the slowest point needs the longest record; the longest step shrinks with the period,
-* which keeps each interpolated edge time within about a picosecond
+* which keeps each interpolated edge time within about a picosecond; each run ends 1 ns past a
+* round time, because a run to exactly 200 ns stopped at its last point with 'timestep too small'
+* at tt once the buffers had low-threshold pull-downs
 .control
 save ph1 ph2 ph3 ph1_b ph2_b ph3_b rail vdd
 set wr_singlescale
@@ -37,9 +39,9 @@ foreach current 4 8 16 32 48 64
   alter irail dc = $&amps
   let longest = 640p / $current
   if $current < 10
-    tran 1n 300n 0 $&longest
+    tran 1n 301n 0 $&longest
   else
-    tran 1n 200n 0 $&longest
+    tran 1n 201n 0 $&longest
   end
   wrdata ring_{$current}ua.txt ph1 ph2 ph3 ph1_b ph2_b ph3_b
 end

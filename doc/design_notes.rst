@@ -46,6 +46,13 @@ and sticks at 2 uA, below the lowest current the lower ring reaches in range. Lo
 (0.9 um) would reach further down but shortened the low pulse at ss, -40 C to 0.50 ns at 64 uA,
 below the flip-flops' minimum clock pulse.
 
+**Level shift stuck at fs, 1.98 V, 85 C.** The crossings sweep found the shift stuck at 4 uA and
+toggling only part way at 8 uA at fs, 1.98 V, 85 C, the corner with the fastest pull-ups against
+the weakest pull-downs and the lowest ring rail. Low-threshold pull-downs of the same size
+(nfet_01v8_lvt 1/0.15) toggle at 4 uA there (33.7 MHz, step ratio 1.028) and at the five locked
+corners give step ratios of 1.015 to 1.024 and low pulses of at least 0.96 ns (design-time ring
+block runs); a wider standard device would have loaded the ring nodes more.
+
 **Rings that start in phase.** The stop devices hold all six nodes low with en low, so the two sides
 of a ring start from the same state and a noiseless simulation can keep them in phase. The first
 pair's two nodes carry equal pmos gate loads, but p1_b's sits on en, whose rising edge lifts p1_b
@@ -87,11 +94,59 @@ a design-time run, while the pair's least drain-source voltage at ss, 1.62 V, -4
 105 to 89 mV and the schematic span there from 305 to 303.
 
 **Simulation time.** With three inverters in each buffer output a whole-circuit run took about 500 s
-of CPU per simulated microsecond at tt, five times the first cut. Any XSPICE bridge in a deck nearly
-triples the simulator's time points, so the buffers now have one inverter a side, and the
-whole-circuit decks run at a relative tolerance of 5e-3. In a 400 ns run at tt a ring read
-377.63 MHz at 1e-4, 378.58 MHz at 1e-3 and 378.98 MHz at 5e-3, in 149, 90 and 39 s; at 7e-3 the error
-jumped to 2.7%.
+of CPU per simulated microsecond at tt, five times the first cut, so the buffers now have one
+inverter a side. The rest came from the simulator: when a deck holds XSPICE models, ngspice takes
+its truncation tolerance from the variable xtrtol, 1 by default, in place of the 7 that every
+analog-only deck runs at, and any bridge to the logic nearly tripled the time points. A relative
+tolerance of 5e-3 was tried first and dropped: it read the nonlinearity at 0.265 % against 0.073 %
+and the count span 3 % high. The whole-circuit decks now set xtrtol to 7 and keep the default
+relative tolerance. A 400 ns run of the whole circuit at tt (schematic core) put ring P at the
+following frequencies, against 371.4 MHz at a relative tolerance of 1e-5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Relative tolerance
+     - xtrtol
+     - Ring P (MHz)
+     - CPU (s)
+   * - 1e-3
+     - 1 (default)
+     - 372.19
+     - 114
+   * - 1e-4
+     - 1
+     - 371.47
+     - 186
+   * - 1e-3
+     - 3
+     - 373.72
+     - 70
+   * - 1e-3
+     - 7
+     - 379.71
+     - 38
+   * - 5e-4
+     - 7
+     - 373.79
+     - 56
+   * - 2e-4
+     - 7
+     - 372.14
+     - 90
+   * - 1e-4
+     - 7
+     - 372.27
+     - 101
+
+Over a whole code bench (4.65 us) at tt on the extracted core the difference was smaller than that
+short run suggests: xtrtol 7 gave a count at full-scale reference of 187.75 and a code error of 0.256 LSB in 584 s of
+CPU, against 187.5 and 0.341 LSB in 738 s at a relative tolerance of 5e-3 with the default xtrtol.
+A common error of the ring frequencies also cancels in the calibrated code. A code run at 1e-4
+with xtrtol 7 did not end within signoff's 30 minutes on a loaded machine, so no tighter code
+figure was taken. The linearity bench, which holds no XSPICE model, runs at a relative tolerance of
+2e-3, which reads its figure a little high (0.0868 % against 0.073 % at 1e-3, tt, first extraction)
+in two thirds of the time.
 
 Ring oscillator and phase buffer, first cut
 -------------------------------------------

@@ -7,9 +7,10 @@ from measure.waves import read_vcd, read_wrdata
 
 AFTER_STEP = 20e-9
 
-# a frequency needs an interval; the one centred on each instant is 10 ns long,
-# half the period of the slowest ring (50 MHz at tt), and its mean sits at or above the value at
-# the centre while the error decays
+# a frequency needs an interval; the one centred on each instant is 10 ns long, about one cycle
+# of the lower ring at full scale at tt and less than half of one at ff_1v62_m40, where that ring
+# runs slowest; the cycle count is interpolated between the six phase steps, so the interval may
+# be shorter than a cycle, and its mean sits at or above the value at the centre while the error decays
 HALF_WIDTH = 5e-9
 
 

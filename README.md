@@ -7,18 +7,22 @@ tester calibrates it through a zero and a reference mode. The analog blocks are 
 on the sky130 devices, the logic is SystemVerilog, and both run together in ngspice.
 
 ```
- inp,inn ───┐                                           ┌─ ring P ─► 3 buffers ─► 6 edge counters ─┐
- refp,refn ─┼─► sampler: one switch per source ─► transconductor                                   ├─► P - N ─► dout[9:0]
- (mode)     ┘   per side, 0.5 pF hold capacitors   (split tails, res_high_po,  └─ ring N ─► 3 buffers ─► 6 edge counters ─┘
+ inp,inn ───┐                                          ┌─ ring P ─► 6 phase buffers ─► 6 rising-edge counters ─┐
+ refp,refn ─┼─► sampler: one switch per source ─► transconductor                                               ├─► P - N ─► dout[9:0]
+ (mode)     ┘   per side, 0.5 pF hold capacitors   (split tails, res_high_po, └─ ring N ─► 6 phase buffers ─► 6 rising-edge counters ─┘
                       ▲                             diode loads, shunt sources,
- clk ─────────────────┘ opens on the rising edge    1.4 ring mirrors)          timer ring ─► 3 buffers ─► frame logic ◄── clk, en, mode
- ibias 10 uA ─► cascoded mirror bias                                                                track and source selects ─► sampler
+ clk ─────────────────┘ opens on the rising edge    2.2 ring mirrors)          timer ring ─► 6 phase buffers ─► frame logic ◄── clk, en, mode
+ ibias 10 uA ─► cascoded mirror bias                                                                      track and source selects ─► sampler
 ```
+The rings are pseudo-differential, three stages of two inverters with a weak latch between the
+sides, so the rising edges of their six outputs split a cycle into six equal steps. The core, the
+transconductor with rings P and N, is drawn by one Magic script (layout/vco_core.tcl).
 
 ## Results
 
-Every figure below is simulated on schematic netlists (no block is drawn or extracted yet) at the
-five corners of the specification, with the logic in Icarus. The datasheet (doc/datasheet.rst) gives
+Every figure below is simulated at the five corners of the specification, with the logic in Icarus.
+Every bench that holds the core simulates its netlist extracted from the drawn layout (capacitance
+only); the other blocks are schematic netlists. The last column names the view. The datasheet (doc/datasheet.rst) gives
 the tester procedure and the conditions of each figure.
 
 <!-- results start -->
@@ -72,14 +76,15 @@ holds each figure to the specification (`signoff help`). Only a last line of SIG
 off. Until every part of the specification is built, the verdict is SIGNOFF OPEN at best, and
 `signoff/pending` lists each row that is not met and each part that is not built, with its reason.
 
-The tools come with the machine: ngspice 45 with d_cosim, Icarus Verilog, Yosys and the sky130A kit
-under `$PDK_ROOT`. matplotlib is used only for the plots of the datasheet (`make plots`).
+The tools come with the machine: ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout,
+Yosys and the sky130A kit under `$PDK_ROOT`. matplotlib is used only for the plots of the datasheet (`make plots`).
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | spice | one subcircuit a file: bias, input_switch, sampler, transconductor, ring, phase_buffer, and the levels vco_core and topvcoq |
+| layout | the Magic script that draws vco_core (`make layout`), and the script of its picture |
 | rtl | the logic: Gray edge counters, the timer-domain frame logic and its synchronizers |
 | benches | ngspice benches, one a figure group; the whole-circuit ones include the logic through logic.inc |
 | measure | Python measurements that the benches run after each simulation |
