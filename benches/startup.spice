@@ -47,6 +47,10 @@ aedge [en ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph
 * (xgm_shunt_p), and signoff renames no probe of a drawn cell that sits below the top level
 save ibias xdut.rail_t xdut.xcore.xgm_shunt_p xdut.xcore.xgm_source_p xdut.xcore.xgm_load_p
 + xdut.rail_p xdut.rail_n ph_t1 ph_t1_b xdut.t1 xdut.t1_b
+* ngspice takes its truncation tolerance from xtrtol, 1 by default, when a deck holds XSPICE
+* models; at 7, the tolerance of the analog-only decks, this run takes a third of the time, and at tt
+* the start read 64.45 ns against 65.06 ns and the timer 211.59 MHz against 211.20 MHz
+set xtrtol=7
 tran 1n 1150n
 meas tran ibias_off_v avg v(ibias) from=20n to=90n
 meas tran ibias_off_v avg v(ibias) from=770n to=840n
