@@ -114,16 +114,25 @@ Plots
 .. image:: images/linearity.png
 
 Differential frequency against input at 17 dc points and its deviation from the best-fit line
-(bench linearity, five corners).
+(bench linearity, five corners, extracted core, sign-off run of commit 83adc59).
 
 .. image:: images/settling.png
 
 Differential frequency error after a -125 to +125 mV step at the pair's inputs, as a mean over 10 ns
-centred on each instant (bench settling, five corners).
+centred on each instant (bench settling, five corners, extracted core, sign-off run of commit 83adc59).
 
 .. image:: images/startup.png
 
-Cycle frequency of each ring after enable at tt (bench startup).
+Cycle frequency of each ring after enable at tt (bench startup, extracted core, sign-off run of
+commit 83adc59).
+
+.. image:: images/vco_core_layout.png
+
+The drawn core, from layout/vco_core.tcl (``make layout-png``), rows from the bottom: the tails and
+sinks, the degeneration in two halves about the centre line, the input pair interleaved in
+common centroid with dummies at its ends, the shunt sources, the loads and mirrors in two
+common-centroid rows, the enable devices, and the six ring tiles at the top, with ring P's links
+below them and ring N's above.
 
 Limits of this cut
 ------------------

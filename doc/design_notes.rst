@@ -93,15 +93,26 @@ the schematic had been within it. Fingers of 7 um
 a design-time run, while the pair's least drain-source voltage at ss, 1.62 V, -40 C falls from
 105 to 89 mV and the schematic span there from 305 to 303.
 
+**Input pair out of saturation at sf, 1.62 V, -40 C (open).** The crossings sweep read 1.33 % of
+nonlinearity at sf, 1.62 V, -40 C against the 0.4 % row, with 36 mV across the input pair at full
+scale (91 to 166 mV at the other cold crossings and 89 mV at ss_1v62_m40 in design-time runs). At
+that corner the pair's gate-source voltage is smaller and the loads' source-gate voltage larger
+than at ss, so the pair's source and drain close in from both sides, and its transconductance falls
+at full scale. Two fixes were tried in design-time runs of the schematic core: low-threshold loads
+and mirrors put 0.47 V across the pair but cut the ring current by a quarter, so the span fell to
+240 at sf and 237 at ss_1v62_m40; a pair of half the width put 61 mV across it and kept spans of
+281 and 297, but lowers its transconductance against the noise row, which that run did not measure.
+Neither was taken yet; the case is listed in doc/sweeps.rst.
+
 **Simulation time.** With three inverters in each buffer output a whole-circuit run took about 500 s
 of CPU per simulated microsecond at tt, five times the first cut, so the buffers now have one
 inverter a side. The rest came from the simulator: when a deck holds XSPICE models, ngspice takes
-its truncation tolerance from the variable xtrtol, 1 by default, in place of the 7 that every
-analog-only deck runs at, and any bridge to the logic nearly tripled the time points. A relative
-tolerance of 5e-3 was tried first and dropped: it read the nonlinearity at 0.265 % against 0.073 %
-and the count span 3 % high. The whole-circuit decks now set xtrtol to 7 and keep the default
-relative tolerance. A 400 ns run of the whole circuit at tt (schematic core) put ring P at the
-following frequencies, against 371.4 MHz at a relative tolerance of 1e-5:
+its truncation tolerance from the variable xtrtol, 1 by default, in place of the 7 that analog-only
+decks run at, and any bridge to the logic nearly tripled the time points. A relative tolerance of
+5e-3 was tried first and dropped: it read the nonlinearity at 0.265 % against 0.073 % and the count
+span 3 % high. A 400 ns run of the whole circuit at tt (schematic core, standard pull-downs in the
+buffers) put ring P at the following frequencies, against 371.4 MHz at a relative tolerance of 1e-5
+with xtrtol 7:
 
 .. list-table::
    :header-rows: 1
@@ -139,14 +150,27 @@ following frequencies, against 371.4 MHz at a relative tolerance of 1e-5:
      - 372.27
      - 101
 
-Over a whole code bench (4.65 us) at tt on the extracted core the difference was smaller than that
-short run suggests: xtrtol 7 gave a count at full-scale reference of 187.75 and a code error of 0.256 LSB in 584 s of
-CPU, against 187.5 and 0.341 LSB in 738 s at a relative tolerance of 5e-3 with the default xtrtol.
-A common error of the ring frequencies also cancels in the calibrated code. A code run at 1e-4
-with xtrtol 7 did not end within signoff's 30 minutes on a loaded machine, so no tighter code
-figure was taken. The linearity bench, which holds no XSPICE model, runs at a relative tolerance of
-2e-3, which reads its figure a little high (0.0868 % against 0.073 % at 1e-3, tt, first extraction)
-in two thirds of the time.
+Gear integration did not help (with the low-threshold buffers, against 369.38 MHz at 1e-5: 369.99
+MHz in 103 s at the defaults, 374.38 MHz in 65 s with Gear and xtrtol 7, 370.25 MHz in 127 s with
+Gear alone). The whole-circuit benches (conversion, enable_phase, code and intersymbol) run at
+xtrtol 7 and the default relative tolerance, the only setting that brings CI near its CPU budget,
+and the start-up bench too, whose start time and timer rate it moves by 1 % and 0.2 %. Over a whole
+code bench (4.65 us) at tt on the extracted core, xtrtol 7 gave a count at full-scale reference of
+187.75 and a code error of 0.256 LSB in 584 s of CPU, against 187.5 and 0.341 LSB in 738 s at a
+relative tolerance of 5e-3 with the default xtrtol. Against a tight run (relative tolerance 1e-4,
+xtrtol 7, within 0.2 % of the reference above) of the final circuit at tt, the sign-off setting
+read the count span 376.5 against 373.75, the highest ring 318.2 against 316.0 MHz, the timer 210.9
+against 210.3 MHz, the count at full-scale reference 188 against 187, and the code error 0.170
+against 0.342 LSB; its quantization figure read 0.51 counts rms and 0.77 worst against 0.78 and
+1.43. A bound on the time step does better than a tighter tolerance: with xtrtol 7 and the default
+relative tolerance, a largest step of 40 ps put the 400 ns run's ring at 369.57 MHz against the
+reference's 369.38 MHz in 60 s, and 20 ps at 369.40 MHz in 102 s, where the default setting read
+369.99 MHz in 103 s. The benches do not use it yet. The same setting is far off in the analog benches, which
+read small differences of frequency: at tt, linearity read 0.72 % against 0.081 % and settling
+0.454 % against 0.222 %, with the frequency span 8 % high. Those two keep the default xtrtol;
+linearity runs at a relative tolerance of 2e-3, which reads its figure a little high (0.0868 %
+against 0.073 % at 1e-3, tt, first extraction) in two thirds of the time. CI still needs about 290
+minutes of CPU against its budget of 200 (doc/ci_time.rst).
 
 Ring oscillator and phase buffer, first cut
 -------------------------------------------

@@ -23,9 +23,10 @@ one corner runs with ``make BENCH CORNER=NAME``.
      - The logic waits 64 timer cycles after reset, accepts a clock edge only after a low sample,
        and uses an edge for M only once the clk-domain capture bank has captured after reset
        (its ready bit). M is held for the enable.
-     - row window_enable_phase (conversion at tt and ss_1v62_m40 with en 1 ns and 100 ns before a
-       clock edge); startup bench figure timer_error_at_m_pct; the logic bench's late-timer case is
-       pending with the logic bench.
+     - row window_enable_phase (bench enable_phase at tt and ss_1v62_m40 with en 1 ns and 100 ns
+       before a clock edge, each frame's window read from the logic's window marker); startup bench
+       figure timer_error_at_m_pct; the logic bench's late-timer case is pending with the logic
+       bench.
    * - DR-2
      - Window cut to whole timer cycles from a coarse M: 118 ns at ss, -40 C, and a gain step of
        4.6 % between enables.
@@ -40,14 +41,15 @@ one corner runs with ``make BENCH CORNER=NAME``.
      - margin on span, code, model
      - 18 free-running Gray counters, sampled by the timer domain through two-flop synchronizers
        at the window's start and end, differences modulo 64.
-     - rows intersymbol and overrange (bench intersymbol at tt and ff_1v98_85: full-scale steps
-       every frame, then 1.5 times full scale).
+     - row intersymbol (bench intersymbol at tt and ff_1v98_85: full-scale steps every frame);
+       rows overrange and overrange_recovery (bench conversion at every corner).
    * - DR-4
      - No headroom in the input stack at ss, 1.62 V, -40 C and full scale: the pair kept 80 mV.
      - blocks linearity, code
-     - Loads 100/0.5 in ten fingers, pair 50/0.5 in moderate inversion, single-device tails. The
-       linearity bench of the sign-off run finds at least 105 mV across the pair and 293 mV across
-       the tails at ss_1v62_m40, the tightest corner (107 and 324 mV at ff_1v62_m40).
+     - Loads 70/0.5 in ten fingers, pair 50/0.5 in moderate inversion, single-device tails; the
+       linearity bench prints the least voltage across the pair and the tails at every corner.
+       At the crossing sf, 1.62 V, -40 C the pair keeps only 36 mV at full scale and the row is
+       missed (1.33 %); that case is open (doc/design_notes.rst, doc/sweeps.rst).
      - bench linearity at every corner, figures pair_vds_min_mv and tail_vds_min_mv beside
        nonlinearity_pct; row linearity.
    * - DR-5
@@ -63,10 +65,9 @@ one corner runs with ``make BENCH CORNER=NAME``.
      - Mirror pole checked at the quiescent current: at ff, 85 C the low-side load carries 9 uA
        and its pole falls to 30 MHz, 1.1 % off at 20 ns.
      - blocks settling
-     - Loads at L 0.5 with a 1.4 ring mirror and a 10 uA ring-side sink, so the low-side load
-       keeps 11 uA or more at full scale. The pole read from an operating point at -125 mV is 39.9
-       to 55 MHz over corners: 39.9 MHz at ff_1v62_m40 is just under the 40 MHz target, where the
-       settling row is met at 0.30 %.
+     - Loads at L 0.5 in 7 um fingers with a 2.2 ring mirror and a 13 uA ring-side sink, so the
+       low-side load keeps current at full scale. The pole is read from an operating point at
+       -125 mV with the ring rails held at their oscillating mean (R3-10).
      - bench settling at every corner, figure pole_mhz beside error_pct; row settling.
    * - DR-7
      - The frequency plan closed only for a corner spread of 1.28, and three corners hid the
@@ -120,8 +121,9 @@ one corner runs with ``make BENCH CORNER=NAME``.
      - The phase buffer's ratioed restorer stopped above 250 to 290 MHz when cold, so the transfer
        folded over range at ss_1v62_m40 and inside full scale at a skewed corner.
      - blocks overrange, count_span
-     - A level shift that needs no ratio against the ring rail: a cross-coupled pair with long,
-       weak pull-ups that the ring node's pull-down overpowers at every current from 3 to 64 uA.
+     - A current-limited level shift: a cross-coupled pair with long, weak pull-ups (0.42/0.75)
+       that low-threshold pull-downs on the ring nodes overpower from 4 to 64 uA at the five
+       corners and at the eight crossings of ``make sweep-crossings``.
      - rows buffer_low_level and buffer_high_level (bench ring_block at 64 uA, every corner); rows
        overrange and overrange_recovery (bench conversion at every corner, +-1.5 times full scale
        followed by conversions at full scale); ``make sweep-crossings`` (doc/sweeps.rst).

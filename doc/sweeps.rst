@@ -2,62 +2,380 @@ Sweeps outside CI
 =================
 
 These runs take longer than CI allows or serve design only. Each is a make target; its last
-recorded result is given here, failures too.
+recorded result is given here, failures too. Figures come from the extracted core wherever a bench
+holds it, and from schematic netlists elsewhere.
 
-Ring block (``make sweep-ring``)
---------------------------------
+Ring block at the five corners (``make sweep-ring``)
+----------------------------------------------------
 
-One ring with its three buffers and their counter loads, its rail fed by a 10 Mohm current source,
-at 15, 25 and 35 uA (bench ring_block, schematic, five corners). This is the block run behind the
-frequency plan.
+One ring with its three phase buffers (six outputs) and their counter pins, 8 fF of wiring on each
+ring node, its rail fed by an ideal current (bench ring_block, schematic). The same runs are part of
+CI; these figures are from the sign-off run on commit 83adc59.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - 15 uA (MHz)
-     - 25 uA (MHz)
-     - 35 uA (MHz)
-     - MHz per uA
-     - Rail at 25 uA (V)
+     - 4 uA (MHz)
+     - 64 uA (MHz)
+     - Largest step / mean
+     - Shortest high (ns)
+     - Shortest low (ns)
    * - tt
-     - 110.9
-     - 177.0
-     - 239.6
-     - 6.44
-     - 0.92
+     - 24.8
+     - 317.3
+     - 1.020
+     - 2.05
+     - 1.10
    * - ss_1v62_m40
-     - 111.7
-     - 179.9
-     - 232.6
-     - 6.05
-     - 1.08
+     - 21.7
+     - 289.1
+     - 1.016
+     - 2.45
+     - 1.01
    * - ss_1v98_85
-     - 111.4
-     - 173.4
-     - 231.2
-     - 5.99
-     - 0.89
+     - 27.0
+     - 337.6
+     - 1.024
+     - 2.01
+     - 0.96
    * - ff_1v62_m40
-     - 118.8
-     - 190.7
-     - 260.0
-     - 7.06
-     - 0.97
+     - 23.3
+     - 297.4
+     - 1.015
+     - 2.20
+     - 1.16
    * - ff_1v98_85
-     - 123.3
-     - 191.1
-     - 254.5
-     - 6.56
-     - 0.79
+     - 28.2
+     - 342.3
+     - 1.019
+     - 1.81
+     - 1.11
 
-At a fixed current the ring spreads by 1.10 between its slowest and fastest corner. In the whole
-circuit the ring current also follows the mirror, and the zero-input frequency spans 179 to 196 MHz
-(timer frequency in the conversion bench).
+Mismatch (``make sweep-mismatch``)
+----------------------------------
 
-Not run yet
------------
+The code bench (calibrated code at +62.5 mV and -62.5 mV, mean of four conversions each) at tt
+over 30 fixed-seed mismatch samples, commit 83adc59, on the extracted core. The run beside the
+sign-off run was too slow: at the lowest priority, the tt run and samples 1 to 7 did not finish
+within signoff's 30 minutes a run. Those eight ran again with ``signoff sim signoff/topvcoq.toml
+code --corner tt --samples 7``, which draws the same samples (its samples 1 to 6 read exactly as
+the six of the sign-off run). Every sample meets the 2 LSB row; the worst is sample
+24 at 1.29 LSB, and no sample needed a fix.
 
-``make sweep-track`` (track residual at seven supplies), ``make sweep-mismatch`` (code error over
-30 mismatch samples) and ``make sweep-enable`` (conversion at four enable phases and five corners)
-have not been run for this cut.
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code error (LSB)
+     - Code at +62.5 mV
+     - Code at -62.5 mV
+     - COUNT_0
+     - COUNT_FS
+   * - 1
+     - 1.164
+     - 64.17
+     - -65.16
+     - 0.75
+     - 193.25
+   * - 2
+     - 0.000
+     - 64.00
+     - -64.00
+     - 5.25
+     - 192.75
+   * - 3
+     - 0.416
+     - 64.42
+     - -64.08
+     - -3.5
+     - 188.75
+   * - 4
+     - 0.930
+     - 64.08
+     - -64.93
+     - 0.5
+     - 189.75
+   * - 5
+     - 0.340
+     - 64.34
+     - -63.66
+     - -3.5
+     - 184.5
+   * - 6
+     - 0.499
+     - 64.50
+     - -63.50
+     - -2.75
+     - 189.75
+   * - 7
+     - 0.511
+     - 64.51
+     - -63.49
+     - 2.75
+     - 190.75
+   * - 8
+     - 0.255
+     - 64.25
+     - -64.08
+     - 3.75
+     - 192
+   * - 9
+     - 0.172
+     - 63.83
+     - -64.00
+     - 1.5
+     - 187.5
+   * - 10
+     - 0.963
+     - 64.09
+     - -63.04
+     - -9.5
+     - 173.25
+   * - 11
+     - 0.911
+     - 64.08
+     - -63.09
+     - -4.5
+     - 188.75
+   * - 12
+     - 0.256
+     - 64.09
+     - -63.74
+     - 8.25
+     - 196
+   * - 13
+     - 1.102
+     - 64.59
+     - -62.90
+     - -7.75
+     - 181
+   * - 14
+     - 1.204
+     - 64.34
+     - -62.80
+     - 6.5
+     - 192.5
+   * - 15
+     - 0.252
+     - 64.25
+     - -63.92
+     - -6.5
+     - 183.75
+   * - 16
+     - 0.334
+     - 64.17
+     - -63.67
+     - -8
+     - 183.5
+   * - 17
+     - 0.853
+     - 64.85
+     - -63.66
+     - -1.5
+     - 186
+   * - 18
+     - 0.597
+     - 63.40
+     - -64.43
+     - -17
+     - 170.75
+   * - 19
+     - 0.262
+     - 64.09
+     - -64.26
+     - 0
+     - 183.25
+   * - 20
+     - 0.515
+     - 64.51
+     - -64.17
+     - 2.75
+     - 189.25
+   * - 21
+     - 1.211
+     - 64.17
+     - -65.21
+     - 6
+     - 191
+   * - 22
+     - 0.343
+     - 64.34
+     - -64.17
+     - -12
+     - 174.5
+   * - 23
+     - 0.523
+     - 64.52
+     - -64.35
+     - -2.75
+     - 180.75
+   * - 24
+     - 1.285
+     - 63.91
+     - -65.29
+     - 3
+     - 189.75
+   * - 25
+     - 0.940
+     - 63.91
+     - -64.94
+     - 6
+     - 193.25
+   * - 26
+     - 0.773
+     - 64.77
+     - -63.91
+     - 3
+     - 189.25
+   * - 27
+     - 0.258
+     - 63.74
+     - -64.09
+     - -5
+     - 180.75
+   * - 28
+     - 0.590
+     - 64.25
+     - -63.41
+     - -0.5
+     - 189.25
+   * - 29
+     - 0.765
+     - 64.25
+     - -64.76
+     - -1.75
+     - 186.5
+   * - 30
+     - 0.253
+     - 64.25
+     - -63.75
+     - -1.75
+     - 188
+
+Crossings of the specification's ranges (``make sweep-crossings``)
+------------------------------------------------------------------
+
+``make sweep-crossings`` runs each block's shortest bench once at skewed process (sf and fs) at
+1.62 V and -40 C and at 1.98 V and 85 C, at ss process with low-resistance passives and at ff with
+high-resistance ones, at the same two ends of supply and temperature, and the whole circuit
+(benches conversion and code) at tt, 1.74 V, 27 C, a supply between the locked ones. The
+configuration is sweeps/crossings.toml; it judges nothing, so each figure below is held to its row
+here by hand.
+
+First run, commit 0f7f801. Two cases failed:
+
+- ring_block at fs, 1.98 V, 85 C: the phase buffers' level shift did not toggle at 4 uA (all six
+  outputs static) and toggled only part way (0.7 to 0.8 V) at 8 uA. The pull-downs are now
+  low-threshold devices (doc/design_notes.rst, "Level shift stuck at fs, 1.98 V, 85 C"), and the
+  row ring_step_ratio with the pulse and level rows holds the buffer at the locked corners.
+- linearity at sf, 1.62 V, -40 C: 1.33 % against the row's 0.4 %, with 36 mV across the input pair
+  at full scale. Not mended: doc/design_notes.rst, "Input pair out of saturation at sf, 1.62 V,
+  -40 C", gives the cause and the two fixes tried. It stays a listed failure.
+
+Every other figure of that run met its row: settling at most 0.464 % (ss_lowrc, 1.98 V, 85 C),
+linearity at most 0.147 % elsewhere, start-up at most 74.2 ns, track residual at most 7.7e-5 LSB,
+and the bias pin between 1.07 and 1.19 V with en low.
+
+Second run, commit 83adc59 (low-threshold pull-downs in the buffers):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step ratio
+     - Low pulse (ns)
+     - Linearity (%)
+     - Pair Vds (mV)
+     - Settling (%)
+     - Start (ns)
+     - Track (LSB)
+     - ibias off (V)
+   * - sf_1v62_m40
+     - 1.014
+     - 1.20
+     - 1.344
+     - 36
+     - 0.120
+     - 74.8
+     - 7.7e-05
+     - 1.11
+   * - fs_1v62_m40
+     - 1.020
+     - 0.95
+     - 0.057
+     - 166
+     - 0.292
+     - 69.9
+     - 2.7e-05
+     - 1.17
+   * - sf_1v98_85
+     - 1.018
+     - 1.18
+     - 0.056
+     - 527
+     - 0.307
+     - 64.8
+     - 6.0e-05
+     - 1.09
+   * - fs_1v98_85
+     - 1.028
+     - 0.92
+     - 0.151
+     - 679
+     - 0.309
+     - 66.5
+     - 2.9e-05
+     - 1.15
+   * - ss_lowrc_1v62_m40
+     - 1.016
+     - 1.01
+     - 0.203
+     - 91
+     - 0.258
+     - 72.5
+     - 5.2e-06
+     - 1.10
+   * - ss_lowrc_1v98_85
+     - 1.024
+     - 0.96
+     - 0.112
+     - 599
+     - 0.374
+     - 69.0
+     - 6.0e-05
+     - 1.07
+   * - ff_highrc_1v62_m40
+     - 1.015
+     - 1.16
+     - 0.069
+     - 95
+     - 0.149
+     - 63.1
+     - 4.7e-05
+     - 1.19
+   * - ff_highrc_1v98_85
+     - 1.019
+     - 1.11
+     - 0.046
+     - 607
+     - 0.152
+     - 62.9
+     - 4.5e-05
+     - 1.17
+
+Each column is the worst over the bench's figures at that corner: the largest step ratio and the
+shortest low pulse from 4 to 64 uA (bench ring_block), the nonlinearity and the least voltage across
+the input pair (linearity), the error 20 ns after a full-scale step (settling), the later of the two
+starts (startup), the track residual and the bias pin with en low (bias_block). Every figure meets
+its row except the nonlinearity at sf, 1.62 V, -40 C, which stays 1.34 % (listed above).
+
+The whole circuit at tt, 1.74 V, 27 C met every row of its two benches: count span 373.5, highest
+ring 316.0 MHz, over-range 94.5 counts and recovery 2 counts, windows of 125.43 to 125.70 ns,
+quantization 0.41 counts rms and 0.67 worst, analog power 0.84 mW, and a code error of 0.085 LSB.
+
+Not run for this cut
+--------------------
+
+``make sweep-track`` (track residual at seven supplies) and ``make sweep-enable`` (the enable phase
+bench at four enable phases and five corners) were not run for this cut.
