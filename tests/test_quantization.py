@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure.quantization import PHASE_STEPS, count_errors, predicted_count
+from vcd_writer import write_vcd
 
 
 def test_known_prediction():
@@ -79,24 +80,6 @@ NS = 1e-9
 TIMER = 250 / 46 * NS
 LAG = 2e-12
 OUTPUT_STEPS = {"1": 0, "2_b": 1, "3": 2, "1_b": 3, "2": 4, "3_b": 5}
-
-
-def write_vcd(path, signals):
-    """signals maps a name to (initial value, [(time, value), ...])."""
-    codes = {name: chr(33 + index) for index, name in enumerate(signals)}
-    lines = ["$timescale 1 fs $end"]
-    lines += [f"$var wire 1 {codes[name]} {name} $end" for name in signals]
-    lines += ["$enddefinitions $end", "$dumpvars"]
-    lines += [f"{initial}{codes[name]}" for name, (initial, _) in signals.items()]
-    lines.append("$end")
-    tick = None
-    for at, code, value in sorted((round(time * 1e15), codes[name], value)
-                                  for name, (_, changes) in signals.items() for time, value in changes):
-        if at != tick:
-            lines.append(f"#{at}")
-            tick = at
-        lines.append(f"{value}{code}")
-    path.write_text("\n".join(lines) + "\n")
 
 
 def ring(name, first, segments, end):
