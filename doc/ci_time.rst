@@ -1,22 +1,26 @@
 CI wall time and CPU time
 =========================
 
-``.ci/run`` on commit 83adc59, in a clean clone with an empty HOME, on a machine with 8 cores:
+``.ci/run`` on commit 0802987, in a clean clone with an empty HOME, alone on a machine with 8
+cores:
 
-- wall time 2740 s (46 min): 14 s for the tests, 2626 s for the spec check of topvcoq and 78 s for
-  the deviation bench of vco_core, with the layout, extraction, DRC and LVS in the rest. The machine
-  ran the mismatch and crossings sweeps (doc/sweeps.rst) at a lower priority beside it, so the wall
-  time alone would be shorter;
-- CPU time 265 min (263 min 49 s of user and 1 min 32 s of system time of every process the run
+- wall time 2757 s (46 min): 10 s for the tests, 2632 s for the spec check of topvcoq and
+  88 s for the deviation bench of vco_core, with the layout, extraction, DRC and LVS in the rest;
+- CPU time 306 min (304 min 16 s of user and 1 min 39 s of system time of every process the run
   started, from the shell's ``times``);
-- verdict SIGNOFF OPEN for both configurations, every failing item on the pending list.
+- verdict SIGNOFF OPEN for both configurations, every failing item on the pending list, and the
+  same spec table as the run of commit 83adc59 below.
+
+The run of commit 83adc59, the same benches, took 2740 s of wall time and 265 min of CPU beside
+the mismatch and crossings sweeps at a lower priority; the run of commit 0f7f801 (the start-up
+bench at the default tolerance) took 3627 s and 287 min.
 
 The CPU time is over the budget of 200 minutes, and on a two-core machine the run would take about
-133 minutes, over CI's limit of 120. The run before it (commit 0f7f801, the same benches with the
-start-up bench at the default tolerance) took 287 min of CPU and 3627 s of wall time.
+150 minutes, over CI's limit of 120. The wall time on 8 cores is set by the eleven code runs, the
+longest benches.
 
-Where the time goes, as each bench's share of the summed run times in the run folders of the same
-run (wall time of each run, on a loaded machine, so the shares are approximate):
+Where the time goes, as each bench's share of the summed run times in the run folders of the run of
+commit 83adc59 (wall time of each run, on a loaded machine, so the shares are approximate):
 
 .. list-table::
    :header-rows: 1

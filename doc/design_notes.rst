@@ -169,7 +169,7 @@ reference's 369.38 MHz in 60 s, and 20 ps at 369.40 MHz in 102 s, where the defa
 read small differences of frequency: at tt, linearity read 0.72 % against 0.081 % and settling
 0.454 % against 0.222 %, with the frequency span 8 % high. Those two keep the default xtrtol;
 linearity runs at a relative tolerance of 2e-3, which reads its figure a little high (0.0868 %
-against 0.073 % at 1e-3, tt, first extraction) in two thirds of the time. CI still needs about 290
+against 0.073 % at 1e-3, tt, first extraction) in two thirds of the time. CI still needs 265 to 306
 minutes of CPU against its budget of 200 (doc/ci_time.rst).
 
 Ring oscillator and phase buffer, first cut

@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design by reading and hand calculation, and again later for the
-sampling instant. Each failing case below was found in that review; the table gives its
-severity, the fix taken, and the test or run that covers it. A row name in the last column is a
-row of ``signoff/topvcoq.toml`` or of its included limits, run by ``make signoff``; one bench at
-one corner runs with ``make BENCH CORNER=NAME``.
+sampling instant (DR and R2 cases); the first cut was then read netlist by netlist and run beyond
+the locked corners (R3 cases), and the changed plan read once more (P cases). Each failing case
+below was found in those reviews; the table gives its severity, the fix taken, and the test or run
+that covers it. A row name in the last column is a row of ``signoff/topvcoq.toml``,
+``signoff/vco_core.toml`` or their included limits, run by ``make signoff``; one bench at one
+corner runs with ``make BENCH CORNER=NAME``. "Not yet covered" marks a case whose fix or test
+belongs to the logic rework, the logic bench or the model, none of which is built yet.
 
 .. list-table::
    :header-rows: 1
@@ -228,5 +231,5 @@ Listed misses
 tests/test_window.py keeps two cases that fail, marked as expected failures. With M one step off
 its nearest value, the window length (5M + 12)/24 half cycles reaches 1.6 to 1.74 % off 125 ns for
 timer rings between 150 and 170 MHz, and the settling start (M + 29)/30 gives 19.89 ns at 150.8 MHz.
-The first cut's timer runs between 170 and 200 MHz over corners, where the window stays within
-1.5 %. Measuring M over two clock periods would bring the whole range within 1.5 %.
+The timer now runs between 184 and 233 MHz over the five corners (figure timer_mhz of the
+conversion bench in the sign-off run of commit 83adc59), where the window stays within 1.5 %. Measuring M over two clock periods would bring the whole range within 1.5 %.
