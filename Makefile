@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/topvcoq.toml
 CORNER ?= tt
-BENCHES := conversion enable_phase code linearity settling noise startup track intersymbol ring_block bias_block
+BENCHES := conversion enable_phase code linearity settling noise startup track ring_block bias_block
 CORNERS := tt,ss_1v62_m40,ss_1v98_85,ff_1v62_m40,ff_1v98_85
 CROSSINGS := sf_1v62_m40,fs_1v62_m40,sf_1v98_85,fs_1v98_85,ss_lowrc_1v62_m40,ss_lowrc_1v98_85,ff_highrc_1v62_m40,ff_highrc_1v98_85
 VVP := build/logic/topvcoq_logic.vvp
@@ -20,14 +20,22 @@ $(VVP): $(wildcard rtl/*.sv)
 	mkdir -p build/logic
 	iverilog -g2012 -Wall -o $@ $^
 
-# the drawn core, and its picture for the documents
-layout: build/layout/vco_core.gds
+# the drawn blocks, and the core's picture for the documents
+layout: build/layout/vco_core.gds build/layout/bias.gds build/layout/phase_buffer.gds
 
 build/layout/vco_core.gds: layout/vco_core.tcl
 	$(MAGIC) layout/vco_core.tcl
 
-layout-png: build/layout/vco_core.gds
-	klayout -zz -r layout/vco_core_png.py -rd gds=$< -rd png=doc/images/vco_core_layout.png
+build/layout/bias.gds: layout/bias.tcl
+	$(MAGIC) layout/bias.tcl
+
+build/layout/phase_buffer.gds: layout/phase_buffer.tcl
+	$(MAGIC) layout/phase_buffer.tcl
+
+layout-png: doc/images/vco_core_layout.png doc/images/bias_layout.png doc/images/phase_buffer_layout.png
+
+doc/images/%_layout.png: build/layout/%.gds layout/render_png.py
+	klayout -zz -r layout/render_png.py -rd gds=$< -rd png=$@
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -3,22 +3,24 @@ calibrated code of the whole circuit: zero mode, reference mode, +62.5 mV and -6
 .include logic.inc
 
 * mode and input change only at falling clock edges; a mode takes effect one frame later
-* zero mode until 1700 ns (samples 1000 to 1800, five, so that four remain when a late timer delays
-* the first), reference mode until 2500 ns (samples 2000 to 2600), then normal mode at +62.5 mV
-* (samples 2800 to 3400) and -62.5 mV (samples 3600 to 4200)
-.param en_lead=50n
+* en rises 90 ns before the first clock edge at 100 ns, and the first result is the sample at 500 ns;
+* zero mode until 1000 ns (samples 500 to 1100), reference mode until 1800 ns (samples 1300 to 1900),
+* then normal mode at +62.5 mV (samples 2100 to 2700) and -62.5 mV (samples 2900 to 3500)
+* the timer starts up to 65 ns after en and then the logic waits 32 of its cycles, so en rises early
+* enough for that to end before the edge at 300 ns at the slowest timer
+.param en_lead=90n
 
 vdd vdd 0 {vdd}
 vbench bench 0 3.3
 iibias bench ibias 10u
 ribias ibias 0 100meg
-vclk clk 0 pulse 0 {vdd} 200n 100p 100p 100n 200n
-ven en 0 pwl 0 0 {200n-en_lead} 0 {200n-en_lead+100p} {vdd}
-vmode1 mode1 0 pwl 0 0 1700n 0 1700.1n {vdd} 2500n {vdd} 2500.1n 0
-vmode0 mode0 0 pwl 0 {vdd} 1700n {vdd} 1700.1n 0
+vclk clk 0 pulse 0 {vdd} 100n 100p 100p 100n 200n
+ven en 0 pwl 0 0 {100n-en_lead} 0 {100n-en_lead+100p} {vdd}
+vmode1 mode1 0 pwl 0 0 1000n 0 1000.1n {vdd} 1800n {vdd} 1800.1n 0
+vmode0 mode0 0 pwl 0 {vdd} 1000n {vdd} 1000.1n 0
 
 * the zero mode sees +62.5 mV on the pins, which it must ignore
-vdiff diff 0 pwl 0 0.0625 3500n 0.0625 3500.1n -0.0625
+vdiff diff 0 pwl 0 0.0625 2800n 0.0625 2800.1n -0.0625
 vcm cm 0 1.1
 einp inp_src cm diff 0 0.5
 einn cm inn_src diff 0 0.5
@@ -40,7 +42,7 @@ save diff
 * analog-only bench.
 * Its effect, measured once against tighter runs, is given in the design notes
 set xtrtol=7
-tran 1n 4400n
+tran 1n 3750n
 eprvcd d_clk d_mode1 d_mode0 d_valid
 + d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b
 + d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 > frames.vcd

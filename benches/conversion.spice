@@ -2,25 +2,28 @@ conversion of the whole circuit from enable: full scale, then 1.5 times full sca
 .include ../spice/topvcoq.spice
 .include logic.inc
 
-* en rises en_lead before the clock edge at 200 ns
-.param en_lead=50n
+* en rises en_lead before the first clock edge at 100 ns, and the first result is the sample at 500 ns
+* the timer starts up to 65 ns after en and then the logic waits 32 of its cycles, so en rises early
+* enough for that to end before the edge at 300 ns at the slowest timer
+.param en_lead=90n
 
 * supply, bias and clock
 vdd vdd 0 {vdd}
 vbench bench 0 3.3
 iibias bench ibias 10u
 ribias ibias 0 100meg
-vclk clk 0 pulse 0 {vdd} 200n 100p 100p 100n 200n
-ven en 0 pwl 0 0 {200n-en_lead} 0 {200n-en_lead+100p} {vdd}
+vclk clk 0 pulse 0 {vdd} 100n 100p 100p 100n 200n
+ven en 0 pwl 0 0 {100n-en_lead} 0 {100n-en_lead+100p} {vdd}
 vmode1 mode1 0 0
 vmode0 mode0 0 0
 
-* input steps at falling clock edges, between a sample and the next track: samples 1000 to 1800 ns
-* at +125 mV (five, so that four remain when a late timer delays the first) and 2000 to 2600 ns at -125 mV,
-* then one each at +187.5, +125, -187.5 and -125 mV (2800 to 3400 ns), so that the ring stopped by
-* an over-range input restarts at its lowest in-range current
-vdiff diff 0 pwl 0 0.125 1900n 0.125 1900.1n -0.125 2700n -0.125 2700.1n 0.1875 2900n 0.1875
-+ 2900.1n 0.125 3100n 0.125 3100.1n -0.1875 3300n -0.1875 3300.1n -0.125
+* input steps at falling clock edges, between a sample and the next track: samples 500 to 1100 ns
+* at +125 mV and 1300 to 2100 ns at -125 mV, the first of them a full-scale step; then one each at
+* +187.5, +125, -187.5 and -125 mV (2300 to 2900 ns), so that the ring stopped by an over-range input
+* restarts at its lowest in-range current, and full-scale steps every frame at 3100 to 3500 ns
+vdiff diff 0 pwl 0 0.125 1200n 0.125 1200.1n -0.125 2200n -0.125 2200.1n 0.1875 2400n 0.1875
++ 2400.1n 0.125 2600n 0.125 2600.1n -0.1875 2800n -0.1875 2800.1n -0.125 3000n -0.125
++ 3000.1n 0.125 3200n 0.125 3200.1n -0.125 3400n -0.125 3400.1n 0.125
 vcm cm 0 1.1
 einp inp_src cm diff 0 0.5
 einn cm inn_src diff 0 0.5
@@ -42,9 +45,9 @@ save vdd i(vdd) diff
 * analog-only bench.
 * Its effect, measured once against tighter runs, is given in the design notes
 set xtrtol=7
-tran 1n 3650n
-meas tran supply_a avg i(vdd) from=1000n to=2700n
-meas tran supply_v avg v(vdd) from=1000n to=2700n
+tran 1n 3750n
+meas tran supply_a avg i(vdd) from=500n to=2200n
+meas tran supply_v avg v(vdd) from=500n to=2200n
 let analog_mw = -supply_a*supply_v*1000
 print analog_mw
 set wr_singlescale

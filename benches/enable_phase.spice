@@ -2,7 +2,8 @@ count window of the whole circuit after enable, for an enable edge at any phase 
 .include ../spice/topvcoq.spice
 .include logic.inc
 
-* en rises en_lead before the clock edge at 200 ns; two windows follow by 1650 ns
+* en rises en_lead before the clock edge at 200 ns; two windows follow by 1250 ns when the first edge is
+* taken at 400 ns or at 600 ns
 .param en_lead=50n
 
 vdd vdd 0 {vdd}
@@ -35,7 +36,7 @@ save vdd
 * analog-only bench.
 * Its effect, measured once against tighter runs, is given in the design notes
 set xtrtol=7
-tran 1n 1650n
+tran 1n 1250n
 eprvcd d_en d_clk d_t1 d_t2 d_t3 d_t1_b d_t2_b d_t3_b d_window
 + d_m9 d_m8 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 > frames.vcd
 .endc

@@ -4,9 +4,9 @@ linearity of the differential frequency at 17 dc inputs, sampler in track, core 
 .include ../spice/vco_core.spice
 .include ../spice/phase_buffer.spice
 
-* 17 levels from -125 mV to +125 mV, 110 ns each after a 400 ns start
-.param t_first=400n
-.param t_level=110n
+* 17 levels from -125 mV to +125 mV, 80 ns each after a 250 ns start
+.param t_first=250n
+.param t_level=80n
 .param step=15.625m
 
 vdd vdd 0 {vdd}
@@ -84,30 +84,27 @@ cpin_n1_b ph_n1_b 0 25f
 cpin_n2_b ph_n2_b 0 25f
 cpin_n3_b ph_n3_b 0 25f
 
-.model edge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-aedge [ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b]
-+ [d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b] edge
-
-* a relative tolerance of 2e-3 takes a third off the run time and reads the nonlinearity a little
-* high (0.0868 % against 0.073 % at the default 1e-3, tt, on the first extraction of the core);
-* 5e-3 read 0.265 %
-.options reltol=2e-3
+* the ring edges are read from these traces between time points, so the frequency error comes from
+* the time step alone; at tt a truncation tolerance of 3 read 0.104 % and a 60 ps step bound 0.032 %
+* against 0.056 % at 1 and a relative tolerance of 1e-3; 2e-3 reads 0.051 % in half the time
+.options reltol=2e-3 trtol=1
 
 .control
 save diff xcore.xgm.load_p xcore.xgm.load_n xcore.xgm.source_p xcore.xgm.source_n
-tran 1n 2270n
+save vdd ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b
+tran 1n 1610n
 let pair_vds_p = v(xcore.xgm.load_p)-v(xcore.xgm.source_p)
 let pair_vds_n = v(xcore.xgm.load_n)-v(xcore.xgm.source_n)
-meas tran pair_p_min min pair_vds_p from=100n to=2270n
-meas tran pair_n_min min pair_vds_n from=100n to=2270n
-meas tran tail_p_min min v(xcore.xgm.source_p) from=100n to=2270n
-meas tran tail_n_min min v(xcore.xgm.source_n) from=100n to=2270n
+meas tran pair_p_min min pair_vds_p from=100n to=1610n
+meas tran pair_n_min min pair_vds_n from=100n to=1610n
+meas tran tail_p_min min v(xcore.xgm.source_p) from=100n to=1610n
+meas tran tail_n_min min v(xcore.xgm.source_n) from=100n to=1610n
 let pair_vds_min_mv = 500*(pair_p_min+pair_n_min-abs(pair_p_min-pair_n_min))
 let tail_vds_min_mv = 500*(tail_p_min+tail_n_min-abs(tail_p_min-tail_n_min))
 print pair_vds_min_mv tail_vds_min_mv
-eprvcd d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b > rings.vcd
 set wr_singlescale
 set wr_vecnames
+wrdata phases.txt v(vdd) v(ph_p1) v(ph_p2) v(ph_p3) v(ph_p1_b) v(ph_p2_b) v(ph_p3_b) v(ph_n1) v(ph_n2) v(ph_n3) v(ph_n1_b) v(ph_n2_b) v(ph_n3_b)
 linearize diff
 wrdata input.txt diff
 .endc

@@ -4,7 +4,7 @@ differential frequency after a full-scale step, core and buffers, and the mirror
 .include ../spice/phase_buffer.spice
 .include ../spice/transconductor.spice
 
-.param t_step=400n
+.param t_step=280n
 
 vdd vdd 0 {vdd}
 vbench bench 0 3.3
@@ -60,10 +60,6 @@ cpin_n1_b ph_n1_b 0 25f
 cpin_n2_b ph_n2_b 0 25f
 cpin_n3_b ph_n3_b 0 25f
 
-.model edge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-aedge [ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b]
-+ [d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b] edge
-
 * held transconductor
 * the pole comes from this schematic instance, on its own bias, while the step runs on the core;
 * its outputs are held at the rails' oscillating means, because a ring's own operating point is metastable
@@ -79,18 +75,22 @@ xgm_held inp_held inn_held held_p held_n nbias_held pbias_held pcasc_held en_hel
 vhold_p held_p 0 0.9
 vhold_n held_n 0 0.9
 
+* a truncation tolerance of 3 reads the error at tt within 1e-5 % of a run at 1, with 57 % of its time points
+.options trtol=3
+
 .control
 save diff rail_p rail_n vhold_p#branch
-tran 1n 620n
-eprvcd d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b > rings.vcd
+save vdd ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b
+tran 1n 500n
 
 * rail means at -125 mV, before the step
-meas tran rail_p_v avg v(rail_p) from=250n to=395n
-meas tran rail_n_v avg v(rail_n) from=250n to=395n
+meas tran rail_p_v avg v(rail_p) from=130n to=275n
+meas tran rail_n_v avg v(rail_n) from=130n to=275n
 alter vhold_p dc = rail_p_v
 alter vhold_n dc = rail_n_v
 set wr_singlescale
 set wr_vecnames
+wrdata phases.txt v(vdd) v(ph_p1) v(ph_p2) v(ph_p3) v(ph_p1_b) v(ph_p2_b) v(ph_p3_b) v(ph_n1) v(ph_n2) v(ph_n3) v(ph_n1_b) v(ph_n2_b) v(ph_n3_b)
 linearize diff
 wrdata input.txt diff
 

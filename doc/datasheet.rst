@@ -11,9 +11,9 @@ the gain without raising the rings' zero-input frequency, as in the VCO second s
 doctoral dissertation "Hybrid voltage-time domain ADC" (section 4.2.1, VCO design).
 
 Every figure on this page comes from transistor-level simulation in ngspice on the sky130 models,
-with the logic in Icarus Verilog. The core (transconductor and rings P and N) is drawn, and every
-bench that holds it simulates its extracted netlist (Magic, capacitance only); the bias block, the
-sampler, the phase buffers and the timer ring are schematic netlists. No figure comes from the
+with the logic in Icarus Verilog. The core (transconductor and rings P and N), the bias block and
+the phase buffer are drawn, and every bench that holds them simulates their extracted netlists
+(Magic, capacitance only); the sampler and the timer ring are schematic netlists. No figure comes from the
 real-number model, which is not built yet.
 
 Operation
@@ -30,8 +30,11 @@ The rings run freely and their counters are never gated. The timer domain sample
 edge counters through two-flop synchronizers at the window's start and end, and each count is the
 difference of the two samples modulo 64.
 
-After enable rises, the logic waits 64 timer cycles, then measures M over the next clock period.
-The first valid result follows about five clock edges after enable. While en is low the input
+After enable rises, the logic waits 32 timer cycles and for its clk-domain synchronizer, which
+releases on the second clk edge after en, then measures M between the next two clk edges. The
+input is tracked in the clock period that starts M, so the sample taken on the edge that completes
+M gives the first valid result. With en raised at least 250 ns before the second clk edge, that is
+the sample at the third clk edge after en; otherwise the sequence starts one edge later. While en is low the input
 switches stay closed, so the hold capacitors hold the input when the rings start.
 
 Pins
@@ -134,9 +137,19 @@ common centroid with dummies at its ends, the shunt sources, the loads and mirro
 common-centroid rows, the enable devices, and the six ring tiles at the top, with ring P's links
 below them and ring N's above.
 
+.. image:: images/bias_layout.png
+
+The bias block, from layout/bias.tcl: the pmos reference units and their cascodes in one row among
+the eight timer-feed units, with a dummy at each end, the nmos reference beside the sink below it,
+and the 36 um level resistor along the bottom edge.
+
+.. image:: images/phase_buffer_layout.png
+
+The phase buffer, from layout/phase_buffer.tcl, drawn by hand as two mirrored halves so that the
+delays of its two outputs match; mid and mid_b stay on local interconnect and poly.
+
 Limits of this cut
 ------------------
 
 The real-number model, the sndr bench on it, the logic's own bench and its flow, and the test-mode
-ring outputs are not built yet, and the bias block and phase buffers are not drawn;
-``signoff/pending`` lists them with every row not yet met.
+ring outputs are not built yet; ``signoff/pending`` lists them with every row not yet met.

@@ -93,6 +93,16 @@ the schematic had been within it. Fingers of 7 um
 a design-time run, while the pair's least drain-source voltage at ss, 1.62 V, -40 C falls from
 105 to 89 mV and the schematic span there from 305 to 303.
 
+**Phase buffer dropping edges when first drawn.** The first drawing of the phase buffer used the
+kit's generators and metal tracks, which put about 3.5 fF of wiring on mid and mid_b. At
+ss_1v62_m40 ph_n1 then dropped edges at the highest ring frequency, and the deviation bench read
+88.05 MHz where schematic buffers gave 105.9 MHz. The buffer is now drawn by hand like the ring
+tiles, with mid and mid_b on local interconnect and poly only (1.1 to 1.2 fF), and the deviation
+reads 104.08 to 143.63 MHz over the five corners with the core, bias and buffers all drawn, 1.2 to
+1.9 % below the runs with schematic buffers, whose inputs carry less wiring. The drawn buffers
+shorten the low pulse at ss_1v98_85 from 0.956 to 0.871 ns (ring_block) and slow the timer at
+ss_1v62_m40 from 183.9 to 181.6 MHz, which moves M there from 220 and 221 to 218 and 219.
+
 **Input pair out of saturation at sf, 1.62 V, -40 C (open).** The crossings sweep read 1.33 % of
 nonlinearity at sf, 1.62 V, -40 C against the 0.4 % row, with 36 mV across the input pair at full
 scale (91 to 166 mV at the other cold crossings and 89 mV at ss_1v62_m40 in design-time runs). At
@@ -167,10 +177,39 @@ relative tolerance, a largest step of 40 ps put the 400 ns run's ring at 369.57 
 reference's 369.38 MHz in 60 s, and 20 ps at 369.40 MHz in 102 s, where the default setting read
 369.99 MHz in 103 s. The benches do not use it yet. The same setting is far off in the analog benches, which
 read small differences of frequency: at tt, linearity read 0.72 % against 0.081 % and settling
-0.454 % against 0.222 %, with the frequency span 8 % high. Those two keep the default xtrtol;
-linearity runs at a relative tolerance of 2e-3, which reads its figure a little high (0.0868 %
-against 0.073 % at 1e-3, tt, first extraction) in two thirds of the time. CI still needs 265 to 306
-minutes of CPU against its budget of 200 (doc/ci_time.rst).
+0.454 % against 0.222 %, with the frequency span 8 % high.
+
+**CI over its CPU budget.** CI took 259 to 306 minutes of CPU against 200 (doc/ci_time.rst). A
+400 ns whole-circuit run at tt shows where the time goes: 3100 time points, 5.3 Newton iterations
+each, and about 2 ms of device evaluation per iteration for some 480 transistors (the extracted core
+alone has 193, one per finger), which is three quarters of the run. The bridges and the logic add
+no time points. Looser Newton tolerances (abstol 1e-10, vntol 1e-4, itl4 30) left the iterations
+within 3 %; a relative tolerance of 2e-3 took a fifth off but moved ring P by 3.3 % against a tight
+run (258.7 against 250.6 MHz); xtrtol 10 took 8 % off the iterations but read the code bench's
+count at full-scale reference as 194.75 against 187.75 at xtrtol 7, a code error of 2.13 LSB. So
+the cost was cut in the records and in the analog benches, all design-time runs on the extracted
+core at tt:
+
+- linearity and settling no longer carry bridges, whose edge times fall on the time points, and
+  read each buffered output's rising edges from its trace, interpolated between points. Without
+  XSPICE models their truncation tolerance is set in the deck. Linearity read 0.0576 % in a
+  shortened record at tolerances 1 and 1e-3 against 0.0563 % in the full one, 0.0515 % at a
+  relative tolerance of 2e-3 (the setting taken, with half the time points), 0.104 % at a
+  truncation tolerance of 3 and 0.939 % at 7. Settling read 0.32554 % at 3 against 0.32553 % at
+  1, with 57 % of the time points;
+- the levels of the linearity bench are 80 ns long after a 250 ns start (110 ns after 400 ns), and
+  the settling step comes at 280 ns (400 ns);
+- the logic waits 32 timer cycles after en instead of 64, its clk-domain capture bank is marked
+  ready on the edge that releases its synchronizer, and the frame of the first edge of M tracks at
+  once, so the first result is the sample at the third clk edge after en; the code and conversion
+  benches raise en 90 ns before the first clock edge at 100 ns and take their first sample at
+  500 ns instead of 1000 ns, and the extra full-scale sample that covered a late start is gone;
+- the intersymbol bench is folded into the conversion bench, which now ends with full-scale steps
+  every frame and holds the intersymbol row at every corner.
+
+The start-up bench shows what the shorter wait costs: at ss_1v62_m40 the timer runs 0.44 % fast
+when M is measured (184.51 against 185.31 MHz, extracted core, design-time run), where the 64-cycle
+wait left it within 0.22 % at every corner.
 
 Ring oscillator and phase buffer, first cut
 -------------------------------------------
@@ -235,11 +274,11 @@ inverter brings the skew to 52 ps or less.
 Logic
 -----
 
-**Wrong M at start-up.** The register bank on clk that captures the timer counts leaves reset two
-clk edges after en, and the timer's 64-cycle wait can end sooner at the fast corner (256 ns at
+**Wrong M at start-up.** The register bank on clk that captures the timer counts left reset two
+clk edges after en, and the timer's 64-cycle wait could end sooner at the fast corner (256 ns at
 250 MHz). The first accepted edge then read a bank still at zero, and M came out as 353, 44, 74 or
-104 instead of 300. A ready bit, set by every capture after reset, now travels with the bank, and an
-edge is not used for M until it is set.
+104 instead of 300. The bank now has no reset and loads on every clk edge, and a ready bit, the
+output of its reset synchronizer, travels with it; an edge is not used for M until ready is set.
 
 **Window boundaries too deep for the timer clock.** The divisions (M + 29)/30 and (5M + 12)/24 gave
 a path of about 42 levels, near 10 ns at the slow corner. Both boundaries are now found by
@@ -259,7 +298,12 @@ from Akima curves that are local to each edge.
 
 **First linearity point taken during start-up.** The first of the 17 levels began with the rings,
 so its window held the bias start-up and read 80 MHz for a ring that settles at 61 MHz. The first
-level is now 400 ns long and its window starts 250 ns after the run.
+level is now 250 ns long and its window starts 180 ns after the run.
+
+**Deviation bench blind to a dropping buffer.** The first drawing of the phase buffer dropped edges
+on ph_n1 at the highest ring frequency, and the deviation post simply counted fewer edges, so it
+read 88.05 MHz at ss_1v62_m40 instead of failing. It now fails when one of a ring's six outputs
+runs more than 1 % off their median in any window.
 
 **A parameter named ln.** A deck parameter named ``ln`` broke every transistor model, because the
 kit's models call the built-in function ``ln``.

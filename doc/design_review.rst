@@ -44,8 +44,8 @@ belongs to the logic rework, the logic bench or the model, none of which is buil
      - margin on span, code, model
      - 18 free-running Gray counters, sampled by the timer domain through two-flop synchronizers
        at the window's start and end, differences modulo 64.
-     - row intersymbol (bench intersymbol at tt and ff_1v98_85: full-scale steps every frame);
-       rows overrange and overrange_recovery (bench conversion at every corner).
+     - row intersymbol (bench conversion at every corner: full-scale steps every frame at the end
+       of its record); rows overrange and overrange_recovery (bench conversion at every corner).
    * - DR-4
      - No headroom in the input stack at ss, 1.62 V, -40 C and full scale: the pair kept 80 mV.
      - blocks linearity, code
@@ -108,7 +108,7 @@ belongs to the logic rework, the logic bench or the model, none of which is buil
      - The sampling switches open on the clk rising edge itself (take_in, take_zero and take_ref
        are gated by the raw clk), and the timer places only the count window and the start of
        track. The remaining jitter is the clock's own and the switch driver's.
-     - benches conversion, code and intersymbol use the clock-edge sampling at every corner; the
+     - benches conversion and code use the clock-edge sampling at every corner; the
        jitter term of the model and the sndr bench are pending with the model.
    * - R3-1
      - The ring's six phase steps alternated near 0.4 and 1.3 ns, so dual-edge counting gave about
@@ -222,8 +222,8 @@ belongs to the logic rework, the logic bench or the model, none of which is buil
      - a core 30 % short of deviation would pass
      - The deviation bench runs the drawn core with the bias block, its six phase buffers with
        their pin loads, and inputs through 200 ohms.
-     - row ring_deviation of signoff/vco_core.toml (bench deviation at every corner on the
-       extracted core); the row stays open until the bias block and buffers are drawn.
+     - row ring_deviation of signoff/vco_core.toml (bench deviation at every corner, with the
+       core, the bias block and the buffers all extracted from their layouts).
 
 Listed misses
 -------------

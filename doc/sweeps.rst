@@ -2,8 +2,9 @@ Sweeps outside CI
 =================
 
 These runs take longer than CI allows or serve design only. Each is a make target; its last
-recorded result is given here, failures too. Figures come from the extracted core wherever a bench
-holds it, and from schematic netlists elsewhere.
+recorded result is given here, failures too. Each section names the blocks that were drawn and
+extracted when it ran; the bias block and the phase buffer were drawn after the sweeps below, which
+ran them from schematic netlists.
 
 Ring block at the five corners (``make sweep-ring``)
 ----------------------------------------------------

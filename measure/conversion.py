@@ -9,6 +9,8 @@ from measure.waves import read_vcd, read_wrdata
 
 FULL_SCALE = 0.125
 OVER_RANGE = 1.2
+PERIOD = 200e-9
+STEPS = 4
 
 
 def main():
@@ -26,14 +28,22 @@ def main():
             return "other"
         return "positive" if level > 0 else "negative"
 
-    # conversions at full scale before the first over-range one are steady, those after it recover
+    # a full-scale conversion recovers when the sample before it was over range, and steps when that
+    # one was full scale of the other sign; the rest before the first over-range one are steady
     found = conversions(waves)
     over = [c for c in found if abs(input_at(c)) > OVER_RANGE * FULL_SCALE]
     if not over:
         raise SystemExit("no conversion over range")
     first_over = min(c.sample for c in over)
-    sides = group([c for c in found if side(c) != "other" and c.sample < first_over], side)
-    recovering = [c for c in found if side(c) != "other" and c.sample > first_over]
+    recovering, stepping = [], []
+    for previous, conversion in zip(found, found[1:]):
+        if side(conversion) == "other" or abs(conversion.sample - previous.sample - PERIOD) > 0.1 * PERIOD:
+            continue
+        if abs(input_at(previous)) > OVER_RANGE * FULL_SCALE:
+            recovering.append(conversion)
+        elif side(previous) not in ("other", side(conversion)):
+            stepping.append(conversion)
+    sides = group([c for c in found if side(c) != "other" and c.sample < first_over and c not in stepping], side)
     for needed in ("positive", "negative"):
         if needed not in sides:
             raise SystemExit(f"no conversions at the {needed} full-scale input")
@@ -51,6 +61,11 @@ def main():
                          f"{len(recovering)} recovering conversions; one, one and two needed")
     report("overrange_counts", min(np.mean(beyond["positive"]) - steady["positive"], steady["negative"] - np.mean(beyond["negative"])))
     report("recovery_counts", max(abs(c.dout - steady[side(c)]) for c in recovering))
+
+    # full-scale steps every frame
+    if len(stepping) < STEPS:
+        raise SystemExit(f"{len(stepping)} conversions just after a full-scale step, {STEPS} needed")
+    report("isi_counts", max(abs(c.dout - steady[side(c)]) for c in stepping))
 
     rings = {name: ring_outputs(waves, name) for name in ("p", "n", "t")}
     spans = [(c.sample + 30e-9, c.sample + 140e-9) for members in sides.values() for c in members]

@@ -1,21 +1,16 @@
 import numpy as np
 
 from measure.bench import report, run_folder
-from measure.waves import read_wrdata
+from measure.waves import crossings, read_wrdata
 
 # zero, +125 mV and -125 mV in the deviation bench, each read until 5 ns before the next step
 # zero is read from 180 ns after enable, once the bias and the rings have started, the others from 60 ns after their step
 WINDOWS = ((200e-9, 285e-9), (350e-9, 435e-9), (500e-9, 580e-9))
 PHASES = ("1", "2", "3", "1_b", "2_b", "3_b")
 
-
-def rising_edges(time, values, threshold):
-    """Times at which values rise through threshold, interpolated between samples."""
-    below = values < threshold
-    crossing = np.flatnonzero(below[:-1] & ~below[1:])
-    t0, t1 = time[crossing], time[crossing + 1]
-    v0, v1 = values[crossing], values[crossing + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+# the six outputs of a ring run at one frequency; an output that drops an edge in a window of
+# about 25 cycles reads 4 % low, and the edges' own spread is far below 1 %
+SPREAD = 0.01
 
 
 def output_frequency(edges, start, stop, name):
@@ -38,7 +33,12 @@ def ring_frequencies(waves, ring, threshold):
             name = f"v(ph_{ring}{phase})"
             if name not in waves:
                 raise ValueError(f"{name} is not in the waveforms")
-            rates.append(output_frequency(rising_edges(time, waves[name], threshold), start, stop, name))
+            rates.append(output_frequency(crossings(time, waves[name], threshold), start, stop, name))
+        middle = float(np.median(rates))
+        for phase, rate in zip(PHASES, rates):
+            if abs(rate / middle - 1) > SPREAD:
+                raise ValueError(f"v(ph_{ring}{phase}) runs at {rate / 1e6:.4g} MHz in [{start:.6g}, {stop:.6g}] s, "
+                                 f"against {middle / 1e6:.4g} MHz for its ring, so it drops or adds edges")
         frequencies.append(float(np.mean(rates)))
     return frequencies
 

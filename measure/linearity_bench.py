@@ -1,24 +1,24 @@
 from measure.bench import report, run_folder
 from measure.linearity import nonlinearity_pct
 from measure.plateaus import plateaus
-from measure.rings import ring_frequency, ring_outputs
-from measure.waves import read_vcd, read_wrdata
+from measure.rings import ring_frequency, traced_outputs
+from measure.waves import read_wrdata
 
 LEVELS = 17
 
 # the rings and the bias settle during the first level, so its window starts later
-STARTED = 250e-9
+STARTED = 180e-9
 
 
 def main():
     folder = run_folder()
-    waves = read_vcd(folder / "rings.vcd")
+    waves = read_wrdata(folder / "phases.txt")
     trace = read_wrdata(folder / "input.txt")
     found = plateaus(trace["time"], trace["diff"], settle=40e-9, guard=5e-9)
     if len(found) != LEVELS:
         raise SystemExit(f"the input held {len(found)} levels, not {LEVELS}")
 
-    rings = {name: ring_outputs(waves, name) for name in ("p", "n")}
+    rings = {name: traced_outputs(waves, name) for name in ("p", "n")}
     inputs, differences = [], []
     for level, start, stop in found:
         start = max(start, STARTED)

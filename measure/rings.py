@@ -1,6 +1,6 @@
 import numpy as np
 
-from measure.waves import edges
+from measure.waves import analog_wire, edges
 
 # the buffered outputs of a ring, ph_X1 to ph_X3_b
 OUTPUTS = ("1", "2", "3", "1_b", "2_b", "3_b")
@@ -13,6 +13,18 @@ def ring_outputs(waves, ring):
     if missing:
         raise KeyError(f"ring {ring}: {', '.join(missing)} not in the waveform")
     return [waves[name] for name in names]
+
+
+def traced_outputs(waves, ring):
+    """The six buffered outputs of ring p, n or t from their traces v(ph_X1) to v(ph_X3_b), read at half of v(vdd)."""
+    if "time" not in waves or "v(vdd)" not in waves:
+        raise KeyError("the traces lack time or v(vdd)")
+    names = [f"v(ph_{ring}{output})" for output in OUTPUTS]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise KeyError(f"ring {ring}: {', '.join(missing)} not in the traces")
+    threshold = float(np.median(waves["v(vdd)"])) / 2
+    return [analog_wire(name, waves["time"], waves[name], threshold) for name in names]
 
 
 def _check_outputs(outputs):

@@ -2,8 +2,8 @@ import numpy as np
 
 from measure.bench import report, run_folder
 from measure.plateaus import plateaus
-from measure.rings import mean_frequency, ring_frequency, ring_outputs
-from measure.waves import read_vcd, read_wrdata
+from measure.rings import mean_frequency, ring_frequency, traced_outputs
+from measure.waves import read_wrdata
 
 AFTER_STEP = 20e-9
 
@@ -16,7 +16,7 @@ HALF_WIDTH = 5e-9
 
 def main():
     folder = run_folder()
-    waves = read_vcd(folder / "rings.vcd")
+    waves = read_wrdata(folder / "phases.txt")
     trace = read_wrdata(folder / "input.txt")
     found = plateaus(trace["time"], trace["diff"], settle=0, guard=0)
     if len(found) != 2 or not found[0][0] < 0 < found[1][0]:
@@ -25,7 +25,7 @@ def main():
     step = found[0][2]
     end = found[1][2]
 
-    rings = {name: ring_outputs(waves, name) for name in ("p", "n")}
+    rings = {name: traced_outputs(waves, name) for name in ("p", "n")}
 
     def average(start, stop):
         return ring_frequency(rings["p"], start, stop) - ring_frequency(rings["n"], start, stop)

@@ -4,7 +4,7 @@ from measure.bench import report, run_folder
 from measure.rings import oscillation_start, ring_frequency, ring_outputs
 from measure.waves import edges, read_vcd, read_wrdata
 
-TIMER_CYCLES_BEFORE_M = 64
+TIMER_CYCLES_BEFORE_M = 32
 
 # nets that must sit at one value while en is low, whatever state the circuit was in before
 DISABLED_NETS = ("xdut.rail_t", "xdut.xcore.xgm_shunt_p", "xdut.xcore.xgm_source_p", "xdut.xcore.xgm_load_p",
@@ -70,7 +70,7 @@ def main():
     spread, _ = disabled_spread(trace, (enabled, restarted))
     report("disabled_spread_mv", spread * 1e3)
 
-    # the logic starts counting M after 64 timer cycles
+    # the logic starts counting M after 32 timer cycles
     timer = ring_outputs(waves, "t")
     rising = edges(timer[0], rising=True, start=enabled, stop=disabled)
     if len(rising) < TIMER_CYCLES_BEFORE_M + 12:

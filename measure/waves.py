@@ -268,3 +268,39 @@ def read_wrdata(path):
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: non-finite value in the data")
     return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def crossings(time, values, threshold, rising=True):
+    """Times at which values pass through threshold upwards (or downwards), interpolated between samples."""
+    time = np.asarray(time, dtype=np.float64)
+    values = np.asarray(values, dtype=np.float64)
+    if time.shape != values.shape or time.ndim != 1:
+        raise ValueError(f"time and values differ in shape: {time.shape} and {values.shape}")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time goes backwards between samples")
+    above = values >= threshold
+    if rising:
+        hits = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        hits = np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1 = time[hits], time[hits + 1]
+    v0, v1 = values[hits], values[hits + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def analog_wire(name, time, values, threshold):
+    """An analog trace read as a wire, 1 at or above threshold, with its changes at the interpolated crossings."""
+    time = np.asarray(time, dtype=np.float64)
+    values = np.asarray(values, dtype=np.float64)
+    if len(time) < 2:
+        raise ValueError(f"{name}: fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError(f"{name}: non-finite sample")
+    up = crossings(time, values, threshold, True)
+    down = crossings(time, values, threshold, False)
+    changes = np.concatenate((up, down))
+    order = np.argsort(changes, kind="stable")
+    levels = np.concatenate((np.full(len(up), "1"), np.full(len(down), "0")))[order]
+    first = "1" if values[0] >= threshold else "0"
+    times = np.concatenate(([time[0]], changes[order]))
+    return Signal(name, times, np.concatenate(([first], levels)).astype("<U1"))

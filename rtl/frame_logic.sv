@@ -40,14 +40,14 @@ module frame_logic (
   );
 
   // edge acceptance
-  logic [6:0] wait_count;
+  logic [5:0] wait_count;
   logic       clk_previous;
   logic       waiting;
   logic       edge_even;
   logic       edge_odd;
   logic       edge_found;
 
-  assign waiting    = !wait_count[6];
+  assign waiting    = !wait_count[5];
   assign edge_even  = !waiting && !clk_previous && clk_even;
   assign edge_odd   = !waiting && !clk_even && clk_odd;
   assign edge_found = edge_even || edge_odd;
@@ -182,7 +182,7 @@ module frame_logic (
       mode_sync <= mode_meta;
 
       // start-up wait
-      if (waiting) wait_count <= wait_count + 7'd1;
+      if (waiting) wait_count <= wait_count + 6'd1;
 
       // a sample read during the wait never counts as the low one
       clk_previous <= waiting || clk_odd;
@@ -216,11 +216,13 @@ module frame_logic (
       else if (end_even || end_odd) window_open <= 1'b0;
 
       // track control
+      // the frame of the first edge of m has no window, so it tracks as soon as the edge is
+      // taken, and the frame that completes m gives the first result
       if (edge_found) begin
         armed         <= 1'b0;
         frame_tracked <= armed;
         mode_frame    <= mode_sync;
-      end else if (arm_now) begin
+      end else if (arm_now || accepted && timer_ready && !have_first) begin
         armed <= 1'b1;
       end
 

@@ -11,14 +11,10 @@ module timer_capture (
 
   reset_synchronizer synchronizer (.clock(clk), .enable(enable), .reset_n(reset_n));
 
-  // ready marks a capture taken after reset release, and the timer domain
-  // waits for it because its own wait can end before this domain leaves reset
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      captured <= '0;
-      ready    <= 1'b0;
-    end else begin
-      captured <= counts;
-      ready    <= 1'b1;
-    end
+  // the bank loads on every clk edge and ready follows the synchronizer, so the capture on the
+  // edge that releases it is the first one marked; the timer domain waits for ready because its
+  // own wait can end before this domain leaves reset
+  always_ff @(posedge clk) captured <= counts;
+
+  assign ready = reset_n;
 endmodule

@@ -42,11 +42,4 @@ xtimer_5 timer_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.1
 xtimer_6 timer_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xtimer_7 timer_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xtimer_8 timer_feed pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-cw_ibias ibias vss 10f $ wire load estimate
-cw_en en vss 5f $ wire load estimate
-cw_nbias nbias vss 20f $ wire load estimate
-cw_pbias pbias vss 20f $ wire load estimate
-cw_pcasc pcasc vss 20f $ wire load estimate
-cw_timer_feed timer_feed vss 10f $ wire load estimate
 .ends

@@ -16,7 +16,4 @@ xdrive_p out mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 p
 xdrive_n out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xdrive_p_b out_b mid_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xdrive_n_b out_b mid_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-
-cw_out out vss 5f $ wire load estimate
-cw_out_b out_b vss 5f $ wire load estimate
 .ends

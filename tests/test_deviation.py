@@ -9,7 +9,7 @@ STEP = 20e-12
 LEVEL_ENDS = (290e-9, 440e-9, 585e-9)
 
 
-def square_wave(time, frequencies, offset, duties=(0.5,)):
+def square_wave(time, frequencies, offset, duties=(0.5,), missing=()):
     """Full-swing square wave whose frequency steps at the level ends; cycle n rises where the phase
     passes n and falls at n plus duties[n % len(duties)]."""
     phase = np.empty_like(time)
@@ -22,16 +22,17 @@ def square_wave(time, frequencies, offset, duties=(0.5,)):
         start_time = end
     cycle = np.floor(phase)
     duty = np.asarray(duties)[cycle.astype(int) % len(duties)]
-    high = (phase - cycle) < duty
+    high = ((phase - cycle) < duty) & ~np.isin(cycle, missing)
     return np.where(high, VDD, 0.0)
 
 
-def write_phases(path, rings, duties=(0.5,), drop=None, stopped=None, end=LEVEL_ENDS[-1]):
+def write_phases(path, rings, duties=(0.5,), drop=None, stopped=None, end=LEVEL_ENDS[-1], skipped=None):
     time = np.arange(0.0, end + STEP / 2, STEP)
     columns = {"time": time, "v(vdd)": np.full_like(time, VDD)}
     for ring, frequencies in rings.items():
         for index, phase in enumerate(deviation.PHASES):
-            wave = square_wave(time, frequencies, index / 6 + 0.01, duties)
+            missing = skipped[1] if skipped and f"ph_{ring}{phase}" == skipped[0] else ()
+            wave = square_wave(time, frequencies, index / 6 + 0.01, duties, missing)
             if f"ph_{ring}{phase}" == stopped:
                 wave = np.zeros_like(time)
             columns[f"v(ph_{ring}{phase})"] = wave
@@ -112,4 +113,12 @@ def test_garbled_file_fails(tmp_path):
     lines[100] = lines[100].replace("e-", "x-", 1)
     path.write_text("\n".join(lines) + "\n", encoding="ascii")
     with pytest.raises(ValueError):
+        measure(path)
+
+
+def test_output_that_drops_an_edge_fails(tmp_path):
+    # ph_n2 misses its 47th pulse, near 377 ns in the +125 mV window, where ring n runs at 60 MHz
+    path = tmp_path / "phases.txt"
+    write_phases(path, {"p": (140e6, 230e6, 60e6), "n": (140e6, 60e6, 230e6)}, skipped=("ph_n2", (46,)))
+    with pytest.raises(ValueError, match="v\\(ph_n2\\) runs at .* drops or adds edges"):
         measure(path)

@@ -170,3 +170,11 @@ def test_dout_is_the_p_minus_n_count_of_the_window(record):
         # edge times are rounded to 1 fs, so a step closer than that is a race
         assert min(p_nearest, n_nearest) > 0.01, "a ring step falls on a sample; choose other start times"
         assert dout == p_steps - n_steps, (time, dout, p_steps, n_steps)
+
+
+def test_first_result_comes_from_the_frame_that_completes_m(record):
+    # en rises at 130.7 ns; the edge at 400 ns starts m, the one at 600 ns completes it and
+    # takes the first tracked sample, whose result follows before the edge at 800 ns
+    first_valid = record.valid[0][2]
+    edges_before = [time for time in record.clk if time < first_valid]
+    assert len(edges_before) == 3, (first_valid, record.clk[:4])

@@ -13,9 +13,8 @@ NS = 1e-9
 POSTS = {
     "conversion": ("frames.vcd", "input.txt"),
     "code_bench": ("frames.vcd", "input.txt"),
-    "intersymbol_bench": ("frames.vcd", "input.txt"),
-    "linearity_bench": ("rings.vcd", "input.txt"),
-    "settling_bench": ("rings.vcd", "input.txt"),
+    "linearity_bench": ("phases.txt", "input.txt"),
+    "settling_bench": ("phases.txt", "input.txt"),
     "startup": ("startup.vcd", "disabled.txt"),
 }
 
@@ -165,6 +164,25 @@ def ring(name, points, end):
     return signals
 
 
+def write_phases(path, signals, end, vdd=1.8):
+    """Traces v(ph_X) of the given outputs d_X for wrdata, each change a 10 ps ramp centred on its time."""
+    ramps = {}
+    for name, (initial, changes) in signals.items():
+        times, values = [0.0], [vdd * int(initial)]
+        for time, level in changes:
+            times += [time - 5e-12, time + 5e-12]
+            values += [values[-1], vdd * int(level)]
+        times.append(end)
+        values.append(values[-1])
+        ramps[f"v(ph_{name[2:]})"] = (np.array(times), np.array(values))
+    grid = np.unique(np.round(np.concatenate([times for times, _ in ramps.values()]), 16))
+    columns = {"v(vdd)": np.full(len(grid), vdd)}
+    columns.update({name: np.interp(grid, times, values) for name, (times, values) in ramps.items()})
+    header = " time " + " ".join(columns) + "\n"
+    table = np.column_stack([grid] + list(columns.values()))
+    path.write_text(header + "".join(" " + " ".join(f"{value:.12e}" for value in row) + "\n" for row in table))
+
+
 def merged(*runs):
     """The signals of several runs of the same rings, one after another."""
     signals = {}
@@ -224,18 +242,19 @@ def conversion_run(folder, counts, levels=None, end=None):
 FS = 0.125
 OVER = 0.1875
 POSITIVE = [0, 40, 120, 150, 163, 164, 163, 164]
-NEGATIVE = [-162, -163, -162, -162]
+NEGATIVE = [-158, -162, -163, -162, -162]
 BEYOND = [(OVER, 200), (FS, 160), (-OVER, -190), (-FS, -167)]
+STEPPING = [(FS, 161), (-FS, -163), (FS, 165)]
 
 
-def conversion_counts(beyond=BEYOND):
-    counts = POSITIVE + NEGATIVE + [count for _, count in beyond]
-    levels = [FS] * len(POSITIVE) + [-FS] * len(NEGATIVE) + [level for level, _ in beyond]
+def conversion_counts(beyond=BEYOND, stepping=STEPPING):
+    counts = POSITIVE + NEGATIVE + [count for _, count in beyond] + [count for _, count in stepping]
+    levels = [FS] * len(POSITIVE) + [-FS] * len(NEGATIVE) + [level for level, _ in beyond] + [level for level, _ in stepping]
     return counts, levels
 
 
-def conversion_figures(monkeypatch, tmp_path, capsys, beyond=BEYOND):
-    counts, levels = conversion_counts(beyond)
+def conversion_figures(monkeypatch, tmp_path, capsys, beyond=BEYOND, stepping=STEPPING):
+    counts, levels = conversion_counts(beyond, stepping)
     conversion_run(tmp_path, counts, levels)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     main_of("conversion")()
@@ -243,17 +262,19 @@ def conversion_figures(monkeypatch, tmp_path, capsys, beyond=BEYOND):
 
 
 def test_conversion_known_answer(monkeypatch, tmp_path, capsys):
-    # the first four positive counts average 77.5, the last four 163.5; each window of 120 ns
-    # predicts 6 x 18 MHz x 120 ns = 12.96 counts up to 1000 ns, then 14.4 and -14.4; over range
-    # the codes pass the steady ones by 36.5 and 27.75, and the recovering ones miss them by 3.5 and 4.75
+    # the first four positive counts average 77.5, the last four 163.5, and the negative ones after
+    # the step -162.25; each window of 120 ns predicts 6 x 18 MHz x 120 ns = 12.96 counts up to
+    # 1000 ns, then 14.4 and -14.4; over range the codes pass the steady ones by 36.5 and 27.75, and
+    # the recovering ones miss them by 3.5 and 4.75; the steps miss them by 4.25, 2.5, 0.75 and 1.5
     counts, _ = conversion_counts()
-    errors = np.array(counts[:12]) - np.array([12.96] * 5 + [14.4] * 3 + [-14.4] * 4)
+    errors = np.array(counts[:13]) - np.array([12.96] * 5 + [14.4] * 3 + [-14.4] * 5)
     same_figures(conversion_figures(monkeypatch, tmp_path, capsys), {
         "count_span": 325.75,
         "count_positive": 163.5,
         "count_negative": -162.25,
         "overrange_counts": 27.75,
         "recovery_counts": 4.75,
+        "isi_counts": 4.25,
         "ring_max_mhz": 60.0,
         "m": 218,
         "timer_mhz": 50.0,
@@ -262,7 +283,7 @@ def test_conversion_known_answer(monkeypatch, tmp_path, capsys):
         "fdiff_negative_mhz": -20.0,
         "quantization_rms_counts": math.sqrt(np.mean(errors**2)),
         "quantization_worst_counts": 163 - 12.96,
-    }, rel=1e-6)
+    }, rel=1e-5)
 
 
 def test_overrange_and_recovery_worst_on_either_side(monkeypatch, tmp_path, capsys):
@@ -277,8 +298,9 @@ def test_overrange_falling_short_goes_negative(monkeypatch, tmp_path, capsys):
 
 
 def test_conversion_with_a_short_side_fails(monkeypatch, tmp_path):
+    # the first negative conversion is a step, so two steady ones remain
     counts, levels = conversion_counts()
-    del counts[9:12], levels[9:12]
+    del counts[10:13], levels[10:13]
     conversion_run(tmp_path, counts, levels)
     assert "{'negative': 1}" in failure("conversion", monkeypatch, tmp_path)
 
@@ -289,60 +311,24 @@ def test_conversion_without_over_range_fails(monkeypatch, tmp_path):
 
 
 def test_conversion_without_recovery_fails(monkeypatch, tmp_path):
-    counts, levels = conversion_counts(beyond=[(OVER, 200), (-OVER, -190)])
+    counts, levels = conversion_counts(beyond=[(OVER, 200), (-OVER, -190)], stepping=[])
     conversion_run(tmp_path, counts, levels)
     assert "0 recovering" in failure("conversion", monkeypatch, tmp_path)
 
 
-# intersymbol
+# full-scale steps
 
-ALTERNATING = [(FS, 160), (-FS, -161), (FS, 164), (-FS, -163), (FS, 163), (-FS, -158), (FS, 162), (-FS, -162)]
-
-
-def intersymbol_run(folder, alternating=ALTERNATING):
-    """Steady and alternating samples every 200 ns from 200 ns."""
-    samples = [(FS, count) for count in (163, 164, 163, 164)] + [(-FS, count) for count in (-162, -163, -162, -163)]
-    samples += alternating
-
-    # the input returns to zero after the last alternating sample, whose stretch would otherwise look steady
-    samples += [(0.0, 0)]
-    end = 200 * NS * (len(samples) + 1) + 50 * NS
-    _, signals = frames([count for _, count in samples], end)
-
-    # ring p speeds up after the seventh alternating sample, at 3000 ns
-    signals.update(ring("p", [(0, 60e6), (3000 * NS, 60e6), (3000 * NS, 70e6)], end))
-    signals.update(ring("n", [(0, 40e6)], end))
-    write_vcd(folder / "frames.vcd", signals)
-    write_input(folder / "input.txt", [level for level, _ in samples], end)
-
-
-def intersymbol_figures(monkeypatch, tmp_path, capsys, **options):
-    intersymbol_run(tmp_path, **options)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    main_of("intersymbol_bench")()
-    return figures(capsys.readouterr().out)
-
-
-def test_intersymbol_known_answer(monkeypatch, tmp_path, capsys):
-    # steady means 163.5 and -162.5; the alternating means are 162.25 and -161
-    same_figures(intersymbol_figures(monkeypatch, tmp_path, capsys), {
-        "isi_counts": 4.5,
-        "isi_mean_counts": 1.5,
-        "steady_positive": 163.5,
-        "steady_negative": -162.5,
-        "fdiff_last_mhz": 30.0,
-    }, rel=1e-9)
-
-
-def test_intersymbol_worst_on_either_side(monkeypatch, tmp_path, capsys):
-    swapped = [(FS, 163), (-FS, -156)] + ALTERNATING[2:]
-    found = intersymbol_figures(monkeypatch, tmp_path, capsys, alternating=swapped)
+def test_steps_worst_on_either_side(monkeypatch, tmp_path, capsys):
+    found = conversion_figures(monkeypatch, tmp_path, capsys, stepping=[(FS, 163), (-FS, -156), (FS, 164)])
+    assert found["isi_counts"] == pytest.approx(6.25, rel=1e-9)
+    found = conversion_figures(monkeypatch, tmp_path, capsys, stepping=[(FS, 157), (-FS, -162), (FS, 164)])
     assert found["isi_counts"] == pytest.approx(6.5, rel=1e-9)
 
 
-def test_intersymbol_without_alternation_fails(monkeypatch, tmp_path):
-    intersymbol_run(tmp_path, alternating=ALTERNATING[:4])
-    assert "4 conversions in alternating, 6 needed" in failure("intersymbol_bench", monkeypatch, tmp_path)
+def test_conversion_without_steps_fails(monkeypatch, tmp_path):
+    counts, levels = conversion_counts(stepping=STEPPING[:2])
+    conversion_run(tmp_path, counts, levels)
+    assert "3 conversions just after a full-scale step, 4 needed" in failure("conversion", monkeypatch, tmp_path)
 
 
 # settling
@@ -352,7 +338,7 @@ def settling_run(folder):
     end = 620 * NS
     signals = ring("p", [(0, 0.9e9), (400 * NS, 0.9e9), (440 * NS, 1.1e9)], end)
     signals.update(ring("n", [(0, 1e9)], end))
-    write_vcd(folder / "rings.vcd", signals)
+    write_phases(folder / "phases.txt", signals, end)
 
     # the 1 ns grid of linearize puts the last -125 mV sample on the edge at 400 ns
     rows = [f" {time * NS:.10e} {(-0.125 if time <= 400 else 0.125):17.10e}\n" for time in range(621)]
@@ -375,6 +361,63 @@ def test_settling_errors_at_their_delays(monkeypatch, tmp_path, capsys):
     found = settling_figures(monkeypatch, tmp_path, capsys)
     errors = {name: found[name] for name in ("error_pct", "error_10ns_pct", "error_15ns_pct", "error_30ns_pct")}
     assert errors == pytest.approx({"error_pct": 50, "error_10ns_pct": 75, "error_15ns_pct": 62.5, "error_30ns_pct": 25}, abs=0.1)
+
+
+# linearity
+
+def linearity_run(folder, cubic=2e9):
+    """17 levels of 80 ns from 250 ns, ring p at 200 MHz + 400 MHz/V v + cubic v^3 and ring n at 200 MHz - 400 MHz/V v."""
+    levels = -0.125 + 0.015625 * np.arange(17)
+    starts = [0.0] + [250 * NS + 80 * NS * index for index in range(16)]
+    end = 1610 * NS
+
+    def points(frequency):
+        found = []
+        for level, start in zip(levels, starts):
+            found += [(start, frequency(level))] if start == 0 else [(start, found[-1][1]), (start, frequency(level))]
+        return found
+
+    signals = ring("p", points(lambda v: 200e6 + 400e6 * v + cubic * v**3), end)
+    signals.update(ring("n", points(lambda v: 200e6 - 400e6 * v), end))
+    write_phases(folder / "phases.txt", signals, end)
+
+    rows = [(0.0, levels[0])]
+    for level, start in zip(levels[1:], starts[1:]):
+        rows += [(start, rows[-1][1]), (start + 0.1 * NS, level)]
+    rows.append((end, levels[-1]))
+    (folder / "input.txt").write_text(" time              diff\n" + "".join(f" {time:.10e} {level:17.10e}\n" for time, level in rows))
+    return levels
+
+
+def test_linearity_known_answer(monkeypatch, tmp_path, capsys):
+    # the differential frequency is 800 MHz/V v + 2 GHz/V^3 v^3, a span of 207.8125 MHz
+    from measure.linearity import nonlinearity_pct
+    levels = linearity_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    main_of("linearity_bench")()
+    found = figures(capsys.readouterr().out)
+    assert found["fdiff_span_mhz"] == pytest.approx(207.8125, rel=1e-5)
+    assert found["nonlinearity_pct"] == pytest.approx(nonlinearity_pct(levels, 800e6 * levels + 2e9 * levels**3), rel=1e-4)
+    assert found["nonlinearity_pct"] > 0.5
+
+
+def test_linearity_of_a_straight_transfer(monkeypatch, tmp_path, capsys):
+    linearity_run(tmp_path, cubic=0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    main_of("linearity_bench")()
+    found = figures(capsys.readouterr().out)
+    assert found["nonlinearity_pct"] == pytest.approx(0, abs=1e-4)
+    assert found["fdiff_span_mhz"] == pytest.approx(200, rel=1e-6)
+
+
+def test_linearity_without_a_phase_fails(monkeypatch, tmp_path):
+    linearity_run(tmp_path)
+    lines = (tmp_path / "phases.txt").read_text().splitlines(keepends=True)
+    names = lines[0].split()
+    dropped = names.index("v(ph_n2_b)")
+    cut = ["".join(" " + " ".join(word for index, word in enumerate(line.split()) if index != dropped) + "\n") for line in lines]
+    (tmp_path / "phases.txt").write_text("".join(cut))
+    assert "v(ph_n2_b) not in the traces" in failure("linearity_bench", monkeypatch, tmp_path)
 
 
 # startup

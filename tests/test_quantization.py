@@ -100,15 +100,16 @@ def bus(prefix, width, changes):
             for bit in range(width - 1, -1, -1)}
 
 
-# +125 mV until 1700 ns, then -125 mV; ring p runs at 300 MHz and n at 100 MHz,
+# +125 mV until 1700 ns, then -125 mV, the first sample there a full-scale step; ring p runs at 300 MHz and n at 100 MHz,
 # and they swap at 1750 ns, after the window that ends at 1745.7 ns but before its mark falls
-SAMPLES = [200 * NS * (index + 1) for index in range(12)]
+SAMPLES = [200 * NS * (index + 1) for index in range(13)]
 HALF_CYCLES = {SAMPLES[4]: 47, SAMPLES[9]: 45}
-ERRORS = [0, 1, -1, 0, None, 2, 0, 0, 0, None, 0, -1]
+ERRORS = [0, 1, -1, 0, None, 2, 0, 0, 0, None, 0, -1, 0]
 TIMER_FIRST = 1.1 * NS
 
-# then +187.5, +125, -187.5 and -125 mV, with counts past full scale and after it
-OVER = [(2600 * NS, 200), (2800 * NS, 152), (3000 * NS, -198), (3200 * NS, -151)]
+# then +187.5, +125, -187.5 and -125 mV, with counts past full scale and after it, and full-scale steps
+OVER = [(2800 * NS, 200), (3000 * NS, 152), (3200 * NS, -198), (3400 * NS, -151),
+        (3600 * NS, 150), (3800 * NS, -149), (4000 * NS, 151)]
 
 
 def count_window(sample):
@@ -126,7 +127,7 @@ def douts():
     return [round(prediction(sample)) + (error or 0) for sample, error in zip(SAMPLES, ERRORS)]
 
 
-def synthetic_run(folder, end=3450 * NS, window_lag=2 * TIMER + LAG):
+def synthetic_run(folder, end=4250 * NS, window_lag=2 * TIMER + LAG):
     clock = []
     for edge in np.arange(200, end / NS, 200) * NS:
         clock += [(edge, "1"), (edge + 100 * NS, "0")]
@@ -151,15 +152,21 @@ def synthetic_run(folder, end=3450 * NS, window_lag=2 * TIMER + LAG):
         " 0.0000000000e+00  1.2500000000e-01\n"
         f" {1700 * NS:.10e}  1.2500000000e-01\n"
         f" {1700.1 * NS:.10e} -1.2500000000e-01\n"
-        f" {2500 * NS:.10e} -1.2500000000e-01\n"
-        f" {2500.1 * NS:.10e}  1.8750000000e-01\n"
-        f" {2700 * NS:.10e}  1.8750000000e-01\n"
-        f" {2700.1 * NS:.10e}  1.2500000000e-01\n"
-        f" {2900 * NS:.10e}  1.2500000000e-01\n"
-        f" {2900.1 * NS:.10e} -1.8750000000e-01\n"
-        f" {3100 * NS:.10e} -1.8750000000e-01\n"
-        f" {3100.1 * NS:.10e} -1.2500000000e-01\n"
-        f" {end:.10e} -1.2500000000e-01\n")
+        f" {2700 * NS:.10e} -1.2500000000e-01\n"
+        f" {2700.1 * NS:.10e}  1.8750000000e-01\n"
+        f" {2900 * NS:.10e}  1.8750000000e-01\n"
+        f" {2900.1 * NS:.10e}  1.2500000000e-01\n"
+        f" {3100 * NS:.10e}  1.2500000000e-01\n"
+        f" {3100.1 * NS:.10e} -1.8750000000e-01\n"
+        f" {3300 * NS:.10e} -1.8750000000e-01\n"
+        f" {3300.1 * NS:.10e} -1.2500000000e-01\n"
+        f" {3500 * NS:.10e} -1.2500000000e-01\n"
+        f" {3500.1 * NS:.10e}  1.2500000000e-01\n"
+        f" {3700 * NS:.10e}  1.2500000000e-01\n"
+        f" {3700.1 * NS:.10e} -1.2500000000e-01\n"
+        f" {3900 * NS:.10e} -1.2500000000e-01\n"
+        f" {3900.1 * NS:.10e}  1.2500000000e-01\n"
+        f" {end:.10e}  1.2500000000e-01\n")
 
 
 def conversion_figures(folder, monkeypatch, capsys):
@@ -196,6 +203,7 @@ def test_conversion_known_answer(monkeypatch, tmp_path, capsys):
         "quantization_worst_counts": 2.0,
         "overrange_counts": min(200 - (153 + 152 + 150 + 150) / 4, -(150 + 147 + 150 + 151) / 4 + 198),
         "recovery_counts": max(abs(152 - (153 + 152 + 150 + 150) / 4), abs(-151 + (150 + 147 + 150 + 151) / 4)),
+        "isi_counts": (153 + 152 + 150 + 150) / 4 - 150,
     }, rel=1e-5)
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.waves import Signal, bus_at, edges, read_vcd, read_wrdata
+from measure.waves import Signal, analog_wire, bus_at, crossings, edges, read_vcd, read_wrdata
 
 BUS = ["dbus3", "dbus2", "dbus1", "dbus0"]
 
@@ -169,3 +169,49 @@ def test_edges_of_handmade_signal():
     assert list(edges(signal)) == [1.0, 3.0]
     assert list(edges(signal, rising=False)) == [2.0, 4.0]
     assert list(edges(signal, start=1.5, stop=3.5)) == [3.0]
+
+
+# crossings of analog traces
+
+def test_crossings_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    values = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    assert crossings(time, values, 0.9) == pytest.approx([1.5], abs=1e-12)
+    assert crossings(time, values, 0.9, rising=False) == pytest.approx([3.5], abs=1e-12)
+
+    # a lower threshold is met earlier on the way up and later on the way down
+    assert crossings(time, values, 0.45) == pytest.approx([1.25], abs=1e-12)
+    assert crossings(time, values, 0.45, rising=False) == pytest.approx([3.75], abs=1e-12)
+
+
+def test_crossings_need_rising_time():
+    with pytest.raises(ValueError, match="goes backwards"):
+        crossings(np.array([0.0, 2.0, 1.0]), np.array([0.0, 1.0, 0.0]), 0.5)
+    with pytest.raises(ValueError, match="differ in shape"):
+        crossings(np.array([0.0, 1.0]), np.array([0.0, 1.0, 0.0]), 0.5)
+
+
+def test_clock_trace_as_wire(cases, waves):
+    data = read_wrdata(cases / "clock_bus.txt")
+    clock = analog_wire("clk", data["time"], data["v(clk)"], 0.9)
+    assert edges(clock) == pytest.approx([5.05e-9], abs=1e-13)
+    assert edges(clock, rising=False) == pytest.approx([10.05e-9], abs=1e-13)
+
+    # the bridge in the same deck reports each edge 1 ps late, at the next time step
+    assert edges(waves["dclk"])[0] - edges(clock)[0] == pytest.approx(1e-12, abs=10e-12)
+
+
+def test_wire_of_a_trace_that_starts_high():
+    time = np.linspace(0.0, 4.0, 9)
+    values = np.where((time > 1.2) & (time < 2.8), 0.0, 1.8)
+    wire = analog_wire("phase", time, values, 0.9)
+    assert list(wire.values) == ["1", "0", "1"]
+    assert list(edges(wire)) == pytest.approx([2.75])
+    assert list(edges(wire, rising=False)) == pytest.approx([1.25])
+
+
+def test_wire_refuses_short_or_broken_traces():
+    with pytest.raises(ValueError, match="fewer than two samples"):
+        analog_wire("phase", np.array([0.0]), np.array([1.0]), 0.9)
+    with pytest.raises(ValueError, match="non-finite"):
+        analog_wire("phase", np.array([0.0, 1.0]), np.array([0.0, np.nan]), 0.9)

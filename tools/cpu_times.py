@@ -8,7 +8,7 @@ import subprocess
 import time
 from pathlib import Path
 
-BENCHES = ["conversion", "enable_phase", "code", "intersymbol", "linearity", "settling", "noise", "startup", "track", "ring_block", "bias_block"]
+BENCHES = ["conversion", "enable_phase", "code", "linearity", "settling", "noise", "startup", "track", "ring_block", "bias_block"]
 
 
 def measure(config, bench, corner):

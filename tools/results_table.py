@@ -20,23 +20,48 @@ def rows(table):
     return found
 
 
+# the blocks that a deck's includes bring in, and their names in the table
+LEVELS = {"topvcoq": ("bias", "sampler", "vco_core", "phase_buffer", "ring")}
+LABELS = {"vco_core": "core", "bias": "bias", "phase_buffer": "buffers", "sampler": "sampler",
+          "ring": "ring", "transconductor": "transconductor"}
+
+
+def listed(names):
+    labels = [LABELS[name] for name in names]
+    return labels[0] if len(labels) == 1 else ", ".join(labels[:-1]) + " and " + labels[-1]
+
+
+def view_of(deck, drawn):
+    """Which blocks of a deck are simulated from their extracted layouts and which from schematics."""
+    held = []
+    for name in re.findall(r"^\.include\s+\S*?spice/(\w+)\.spice", Path(deck).read_text(), flags=re.M):
+        for block in LEVELS.get(name, (name,)):
+            if block in LABELS and block not in held:
+                held.append(block)
+    if not held:
+        raise SystemExit(f"{deck} includes no block of the quantizer")
+    extracted = [block for block in held if block in drawn]
+    schematic = [block for block in held if block not in drawn]
+    parts = ([f"extracted {listed(extracted)}"] if extracted else []) + ([f"schematic {listed(schematic)}"] if schematic else [])
+    return "; ".join(parts)
+
+
 def views(config):
-    """The view of each row's bench by its words: the extracted core where the deck holds the core."""
+    """The view of each row's bench, from the blocks its deck holds and the ones the configuration draws."""
     settings = tomllib.loads(config.read_text())
     rows = list(settings.get("spec", []))
     for included in [settings["include"]] if isinstance(settings.get("include"), str) else settings.get("include", []):
         rows += tomllib.loads(Path(included).read_text()).get("spec", [])
     decks = {bench["name"]: bench.get("deck") for bench in settings.get("bench", [])}
+    drawn = {cell["name"] for cell in settings.get("cell", []) if cell.get("layout")}
+    library = settings.get("library", {})
+    if library.get("layout"):
+        drawn |= set(library.get("cells", []))
     found = {}
     for row in rows:
         bench = row["figure"].split(".")[0]
         deck = decks.get(bench)
-        if deck is None:
-            found[row["about"]] = "not built"
-            continue
-        text = Path(deck).read_text()
-        holds_core = "vco_core" in text or "topvcoq.spice" in text
-        found[row["about"]] = "extracted core, other blocks schematic" if holds_core else "schematic"
+        found[row["about"]] = "not built" if deck is None else view_of(deck, drawn)
     return found
 
 

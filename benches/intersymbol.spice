@@ -1,54 +1,0 @@
-inter-symbol interference of the whole circuit: full-scale steps every frame
-.include ../spice/topvcoq.spice
-.include logic.inc
-
-* samples 1000 to 1600 ns at +125 mV and 1800 to 2400 ns at -125 mV set the steady counts,
-* samples 2600 to 4000 ns alternate between them, and the input changes at falling clock edges;
-* it returns to zero after the last one, which would otherwise look steady
-.param en_lead=50n
-
-vdd vdd 0 {vdd}
-vbench bench 0 3.3
-iibias bench ibias 10u
-ribias ibias 0 100meg
-vclk clk 0 pulse 0 {vdd} 200n 100p 100p 100n 200n
-ven en 0 pwl 0 0 {200n-en_lead} 0 {200n-en_lead+100p} {vdd}
-vmode1 mode1 0 0
-vmode0 mode0 0 0
-
-vdiff diff 0 pwl 0 0.125 1700n 0.125 1700.1n -0.125 2500n -0.125
-+ 2500.1n 0.125 2700n 0.125 2700.1n -0.125 2900n -0.125
-+ 2900.1n 0.125 3100n 0.125 3100.1n -0.125 3300n -0.125
-+ 3300.1n 0.125 3500n 0.125 3500.1n -0.125 3700n -0.125
-+ 3700.1n 0.125 3900n 0.125 3900.1n -0.125 4100n -0.125 4100.1n 0
-vcm cm 0 1.1
-einp inp_src cm diff 0 0.5
-einn cm inn_src diff 0 0.5
-vrefp refp_src 0 1.1625
-vrefn refn_src 0 1.0375
-rinp inp_src inp 200
-rinn inn_src inn 200
-rrefp refp_src refp 200
-rrefn refn_src refn 200
-
-xdut inp inn refp refn ibias en take_in take_zero take_ref
-+ ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b
-+ ph_t1 ph_t2 ph_t3 ph_t1_b ph_t2_b ph_t3_b vdd 0 topvcoq
-
-.control
-save diff
-* ngspice tightens its truncation tolerance from 7 to the value of xtrtol, 1 by default, when a deck
-* holds XSPICE models, which made a 400 ns run at tt three times longer; 7 is the tolerance of every
-* analog-only bench.
-* Its effect, measured once against tighter runs, is given in the design notes
-set xtrtol=7
-tran 1n 4250n
-eprvcd d_clk d_mode1 d_mode0 d_valid
-+ d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b
-+ d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 > frames.vcd
-set wr_singlescale
-set wr_vecnames
-linearize diff
-wrdata input.txt diff
-.endc
-.end

@@ -16,14 +16,16 @@ on the sky130 devices, the logic is SystemVerilog, and both run together in ngsp
 ```
 The rings are pseudo-differential, three stages of two inverters with a weak latch between the
 sides, so the rising edges of their six outputs split a cycle into six equal steps. The core, the
-transconductor with rings P and N, is drawn by one Magic script (layout/vco_core.tcl).
+transconductor with rings P and N, is drawn by one Magic script (layout/vco_core.tcl), and the bias
+block and the phase buffer by one each (layout/bias.tcl, layout/phase_buffer.tcl).
 
 ## Results
 
 Every figure below is simulated at the five corners of the specification, with the logic in Icarus.
-Every bench that holds the core simulates its netlist extracted from the drawn layout (capacitance
-only); the other blocks are schematic netlists. The last column names the view; signoff's status
-reads "met on the schematic" while any block of a bench is undrawn. The whole-circuit benches run at
+Every bench simulates the core, the bias block and the phase buffers from netlists extracted from
+their drawn layouts (capacitance only); the sampler and the timer ring are schematic netlists. The
+last column names the view; signoff's status reads "met on the schematic" while any block of a
+bench is undrawn. The whole-circuit benches run at
 ngspice's standard truncation tolerance (xtrtol 7); at tt their counts and ring frequencies read
 within 1 % of a tight run and the code error 0.17 LSB lower (doc/design_notes.rst, "Simulation
 time"). The datasheet (doc/datasheet.rst) gives the tester procedure and the conditions of each
@@ -100,7 +102,7 @@ Yosys and the sky130A kit under `$PDK_ROOT`. matplotlib is used only for the plo
 | Folder | Contents |
 |---|---|
 | spice | one subcircuit a file: bias, input_switch, sampler, transconductor, ring, phase_buffer, and the levels vco_core and topvcoq |
-| layout | the Magic script that draws vco_core (`make layout`), and the script of its picture |
+| layout | the Magic scripts that draw vco_core, bias and phase_buffer (`make layout`), and the script of their pictures |
 | rtl | the logic: Gray edge counters, the timer-domain frame logic and its synchronizers |
 | benches | ngspice benches, one a figure group; the whole-circuit ones include the logic through logic.inc |
 | measure | Python measurements that the benches run after each simulation |
