@@ -35,6 +35,12 @@ xdut inp inn refp refn ibias en take_in take_zero take_ref
 + ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b
 + ph_t1 ph_t2 ph_t3 ph_t1_b ph_t2_b ph_t3_b vdd 0 topvcoq
 
+* device bypass, off by default in this ngspice, skips a transistor whose terminals have not moved
+* and takes a quarter off the run; over the code bench at tt it read the count at full-scale
+* reference as 182.25 against 183.25 and the code error as 0.263 against 0.174 LSB; linearity and
+* settling run without it, as it doubled the linearity figure
+.options bypass=1
+
 .control
 save diff
 * ngspice tightens its truncation tolerance from 7 to the value of xtrtol, 1 by default, when a deck

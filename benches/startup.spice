@@ -42,6 +42,12 @@ aedge [en ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph
 + [d_en d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b
 + d_t1 d_t2 d_t3 d_t1_b d_t2_b d_t3_b] edge
 
+* device bypass, off by default in this ngspice, skips a transistor whose terminals have not moved
+* and takes a quarter off the run; over the code bench at tt it read the count at full-scale
+* reference as 182.25 against 183.25 and the code error as 0.263 against 0.174 LSB; linearity and
+* settling run without it, as it doubled the linearity figure
+.options bypass=1
+
 .control
 * the core is simulated from its extracted netlist, where the transconductor's nets are flat
 * (xgm_shunt_p), and signoff renames no probe of a drawn cell that sits below the top level

@@ -103,16 +103,21 @@ reads 104.08 to 143.63 MHz over the five corners with the core, bias and buffers
 shorten the low pulse at ss_1v98_85 from 0.956 to 0.871 ns (ring_block) and slow the timer at
 ss_1v62_m40 from 183.9 to 181.6 MHz, which moves M there from 220 and 221 to 218 and 219.
 
-**Input pair out of saturation at sf, 1.62 V, -40 C (open).** The crossings sweep read 1.33 % of
+**Input pair out of saturation at sf, 1.62 V, -40 C.** The crossings sweep read 1.33 % of
 nonlinearity at sf, 1.62 V, -40 C against the 0.4 % row, with 36 mV across the input pair at full
 scale (91 to 166 mV at the other cold crossings and 89 mV at ss_1v62_m40 in design-time runs). At
 that corner the pair's gate-source voltage is smaller and the loads' source-gate voltage larger
 than at ss, so the pair's source and drain close in from both sides, and its transconductance falls
-at full scale. Two fixes were tried in design-time runs of the schematic core: low-threshold loads
-and mirrors put 0.47 V across the pair but cut the ring current by a quarter, so the span fell to
-240 at sf and 237 at ss_1v62_m40; a pair of half the width put 61 mV across it and kept spans of
-281 and 297, but lowers its transconductance against the noise row, which that run did not measure.
-Neither was taken yet; the case is listed in doc/sweeps.rst.
+at full scale. The loads sit in weak inversion there (source-gate 1.19 V against a threshold of
+1.15 V), so wider loads or more shunt current gain only a few millivolts. Three fixes were tried in
+design-time runs. Low-threshold loads and mirrors put 0.47 V across the pair but cut the ring
+current by a quarter, so the span fell to 240 at sf and 237 at ss_1v62_m40 (schematic core). A pair
+of half the width (25/0.5) put 57 to 61 mV across it and gained too little. A shorter pair, whose
+threshold is 40 to 50 mV higher at l 0.25, lowers its sources: 25/0.25 read 0.22 % on the schematic
+core but 0.433 % on the drawn core (65 mV across the pair), and 20/0.25, the pair taken, reads
+0.351 % on the drawn core with 75 mV across it. The narrower pair raises the input noise from 74.8
+and 77.2 uV to 90.1 and 92.5 uV at 27 C and 85 C (tt, drawn core), under the 100 uV row; 12.5/0.25
+would read 102 uV.
 
 **Simulation time.** With three inverters in each buffer output a whole-circuit run took about 500 s
 of CPU per simulated microsecond at tt, five times the first cut, so the buffers now have one

@@ -3,7 +3,7 @@
 # unit device of each kind for the kit's generators, copied from the netlist with the width split over the units
 #   kind         type  w      l
 set sizes {
-    pair         n     5      0.5
+    pair         n     2      0.25
     degen        r     2      17.5
     tail         n     4      2
     sink         n     5.2    2
