@@ -41,10 +41,14 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off, every configuration in signoff/
+# at most four runs side by side: eight ngspice runs on eight cores took a sixth more CPU each
+# than runs with cores to spare, and the CPU time is what a two-core machine pays for
+JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 signoff: setup
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 lock:

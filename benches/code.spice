@@ -48,7 +48,7 @@ save diff
 * analog-only bench.
 * Its effect, measured once against tighter runs, is given in the design notes
 set xtrtol=7
-tran 1n 3750n
+tran 1n 3700n
 eprvcd d_clk d_mode1 d_mode0 d_valid
 + d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b
 + d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 > frames.vcd

@@ -51,7 +51,7 @@ save vdd i(vdd) diff
 * analog-only bench.
 * Its effect, measured once against tighter runs, is given in the design notes
 set xtrtol=7
-tran 1n 3750n
+tran 1n 3700n
 meas tran supply_a avg i(vdd) from=500n to=2200n
 meas tran supply_v avg v(vdd) from=500n to=2200n
 let analog_mw = -supply_a*supply_v*1000

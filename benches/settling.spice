@@ -81,7 +81,7 @@ vhold_n held_n 0 0.9
 .control
 save diff rail_p rail_n vhold_p#branch
 save vdd ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b
-tran 1n 500n
+tran 1n 460n
 
 * rail means at -125 mV, before the step
 meas tran rail_p_v avg v(rail_p) from=130n to=275n

@@ -1,11 +1,11 @@
 startup of the analog top from enable, from power-up and again after the rings have run
 .include ../spice/topvcoq.spice
 
-* en rises at 100 ns from the power-up state, falls at 500 ns with every ring running,
-* and rises again at 600 ns
+* en rises at 100 ns from the power-up state, falls at 400 ns with every ring running,
+* and rises again at 500 ns
 .param t_enable=100n
-.param t_disable=500n
-.param t_restart=600n
+.param t_disable=400n
+.param t_restart=500n
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -57,9 +57,9 @@ save ibias xdut.rail_t xdut.xcore.xgm_shunt_p xdut.xcore.xgm_source_p xdut.xcore
 * models; at 7, the tolerance of the analog-only decks, this run takes a third of the time, and at tt
 * the start read 64.45 ns against 65.06 ns and the timer 211.59 MHz against 211.20 MHz
 set xtrtol=7
-tran 1n 900n
+tran 1n 800n
 meas tran ibias_off_v avg v(ibias) from=20n to=90n
-meas tran ibias_off_v avg v(ibias) from=520n to=590n
+meas tran ibias_off_v avg v(ibias) from=420n to=490n
 eprvcd d_en d_p1 d_p2 d_p3 d_p1_b d_p2_b d_p3_b d_n1 d_n2 d_n3 d_n1_b d_n2_b d_n3_b
 + d_t1 d_t2 d_t3 d_t1_b d_t2_b d_t3_b > startup.vcd
 set wr_singlescale

@@ -212,6 +212,17 @@ core at tt:
 - the intersymbol bench is folded into the conversion bench, which now ends with full-scale steps
   every frame and holds the intersymbol row at every corner.
 
+The clean-clone CI of these changes still took 257 minutes of CPU (commit 78134fe, beside other
+runs): the bias block and phase buffers, drawn in the same change, made every whole-circuit run
+dearer. A 400 ns run at tt took 65 s with their extracted netlists against 46 s with their
+schematics, with 12 % more Newton iterations and 25 % more device evaluation per iteration, as the
+drawn buffers' coupling capacitors move more nodes at each step. Device bypass, which this ngspice
+leaves off, skips a transistor whose terminals have not moved: it brought that run to 43 s with ring
+P 0.1 % off. Over the code bench at tt it read the count at full-scale reference as 182.25 against
+183.25 and the code error as 0.263 against 0.174 LSB, so the whole-circuit and start-up benches use
+it; linearity and settling do not, because it read the nonlinearity at 0.135 % against 0.071 % and
+the settling error at 0.166 % against 0.322 % (tt, drawn blocks, design-time runs).
+
 The start-up bench shows what the shorter wait costs: at ss_1v62_m40 the timer runs 0.44 % fast
 when M is measured (184.51 against 185.31 MHz, extracted core, design-time run), where the 64-cycle
 wait left it within 0.22 % at every corner.

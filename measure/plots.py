@@ -11,7 +11,7 @@ import numpy as np
 
 from measure.linearity_bench import STARTED
 from measure.plateaus import plateaus
-from measure.rings import mean_frequency, ring_frequency, ring_outputs
+from measure.rings import mean_frequency, ring_frequency, traced_outputs
 from measure.startup import starts_of
 from measure.waves import edges, read_vcd, read_wrdata
 
@@ -25,14 +25,14 @@ def run_of(root, bench, corner):
 
 
 def rings_of(waves, names=("p", "n")):
-    return {name: ring_outputs(waves, name) for name in names}
+    return {name: traced_outputs(waves, name) for name in names}
 
 
 def linearity(root, corners, output):
     figure, (transfer, error) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
     for corner in corners:
         folder = run_of(root, "linearity", corner)
-        rings = rings_of(read_vcd(folder / "rings.vcd"))
+        rings = rings_of(read_wrdata(folder / "phases.txt"))
         trace = read_wrdata(folder / "input.txt")
         points = []
         for level, start, stop in plateaus(trace["time"], trace["diff"], settle=40e-9, guard=5e-9):
@@ -57,7 +57,7 @@ def settling(root, corners, output):
     figure, axis = plt.subplots(figsize=(5, 3.2))
     for corner in corners:
         folder = run_of(root, "settling", corner)
-        rings = rings_of(read_vcd(folder / "rings.vcd"))
+        rings = rings_of(read_wrdata(folder / "phases.txt"))
         trace = read_wrdata(folder / "input.txt")
         found = plateaus(trace["time"], trace["diff"], settle=0, guard=0)
         step, end = found[0][2], found[1][2]
