@@ -107,7 +107,8 @@ Characteristics
 The table gives the worst value over the five corners of the specification (ss, 1.62 V, -40 C;
 ss, 1.98 V, 85 C; tt, 1.8 V, 27 C; ff, 1.62 V, -40 C; ff, 1.98 V, 85 C), and for the mismatch row
 over six fixed-seed samples at tt, from the run named in the README. Its last column names the
-view: rows whose benches hold the core come from its extracted netlist.
+view: the drawn blocks (core, bias block, phase buffer) come from their extracted netlists, the
+sampler and the timer ring from their schematics.
 
 .. include:: results.rst
 
@@ -117,17 +118,17 @@ Plots
 .. image:: images/linearity.png
 
 Differential frequency against input at 17 dc points and its deviation from the best-fit line
-(bench linearity, five corners, extracted core, sign-off run of commit 83adc59).
+(bench linearity, five corners, extracted core, bias and buffers, sign-off run of commit 21823e2).
 
 .. image:: images/settling.png
 
 Differential frequency error after a -125 to +125 mV step at the pair's inputs, as a mean over 10 ns
-centred on each instant (bench settling, five corners, extracted core, sign-off run of commit 83adc59).
+centred on each instant (bench settling, five corners, extracted core, bias and buffers, sign-off run of commit 21823e2).
 
 .. image:: images/startup.png
 
-Cycle frequency of each ring after enable at tt (bench startup, extracted core, sign-off run of
-commit 83adc59).
+Cycle frequency of each ring after enable at tt (bench startup, extracted core, bias and buffers,
+sign-off run of commit 21823e2).
 
 .. image:: images/vco_core_layout.png
 

@@ -103,6 +103,15 @@ reads 104.08 to 143.63 MHz over the five corners with the core, bias and buffers
 shorten the low pulse at ss_1v98_85 from 0.956 to 0.871 ns (ring_block) and slow the timer at
 ss_1v62_m40 from 183.9 to 181.6 MHz, which moves M there from 220 and 221 to 218 and 219.
 
+**Rings P and N pulled together near zero input (open).** In the linearity run of the sign-off of
+commit 21823e2 at tt, with the core, bias block and buffers all extracted, rings P and N read
+191.7102 and 191.7106 MHz at zero input, while the best-fit line puts their difference at about
+-0.37 MHz there. So the two rings lock over a few tenths of a millivolt (a fraction of an LSB),
+which the nonlinearity figure shows as a step of 0.15 % of span at zero. The core alone showed no
+dead zone at 0.5 mV after the rings were shielded, so the remaining coupling runs through the drawn
+bias lines, the buffers' shared en and supply, or both. It is within the 0.4 % row and was not
+traced further in this cut.
+
 **Input pair out of saturation at sf, 1.62 V, -40 C.** The crossings sweep read 1.33 % of
 nonlinearity at sf, 1.62 V, -40 C against the 0.4 % row, with 36 mV across the input pair at full
 scale (91 to 166 mV at the other cold crossings and 89 mV at ss_1v62_m40 in design-time runs). At
@@ -222,6 +231,16 @@ P 0.1 % off. Over the code bench at tt it read the count at full-scale reference
 183.25 and the code error as 0.263 against 0.174 LSB, so the whole-circuit and start-up benches use
 it; linearity and settling do not, because it read the nonlinearity at 0.135 % against 0.071 % and
 the settling error at 0.166 % against 0.322 % (tt, drawn blocks, design-time runs).
+
+With bypass the clean-clone CI took 212 minutes (commit 901db83, alone on 8 cores, eight runs side
+by side). A run's CPU time grows when every core is busy: the 400 ns run above took 43 s beside one
+other run and 50 s beside two. So the records were trimmed once more (the code and conversion
+benches end 200 ns after their last sample, settling at 460 ns, and the start-up bench restarts at
+500 ns), and the sign-off runs at most four benches side by side, which costs wall time on 8 cores
+but matches what a two-core machine does. Shorter linearity levels were tried and dropped: at 60 ns
+a level's window held a single edge of the slowest output at tt, and bypass at a relative
+tolerance of 1e-3 still read 0.154 % against 0.078 %. The clean-clone CI of commit 21823e2 then
+took 164 minutes of CPU and 43 minutes of wall time on 8 cores.
 
 The start-up bench shows what the shorter wait costs: at ss_1v62_m40 the timer runs 0.44 % fast
 when M is measured (184.51 against 185.31 MHz, extracted core, design-time run), where the 64-cycle
