@@ -254,6 +254,52 @@ the six of the sign-off run). Every sample meets the 2 LSB row; the worst is sam
      - -1.75
      - 188
 
+Second run, commit 21823e2, with the input pair at 20/0.25 and the bias block and phase buffers
+drawn: ``make sweep-mismatch`` was started beside the crossings sweep and did not finish in the
+session. The tt run and samples 1 to 6 finished; they read as the six samples of the sign-off run of
+the same commit, with the worst at 1.44 LSB (sample 1), up from 1.16 LSB with the 50/0.5 pair.
+Samples 7 to 30 were not run to the end, so the 30-sample figure of the current pair is still open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 1
+     - 1.438
+     - 63.28
+     - -65.44
+     - 3
+     - 181
+   * - 2
+     - 0.628
+     - 64.09
+     - -63.37
+     - 7
+     - 185.25
+   * - 4
+     - 0.634
+     - 64.27
+     - -63.37
+     - -3.5
+     - 173.25
+   * - 5
+     - 0.445
+     - 63.91
+     - -63.55
+     - -4.25
+     - 175.5
+   * - 6
+     - 0.182
+     - 64.00
+     - -63.82
+     - 8.5
+     - 184
+   * - 7
+     - 1.430
+     - 63.82
+     - -65.43
+     - 12.25
+     - 191.25
+
 Crossings of the specification's ranges (``make sweep-crossings``)
 ------------------------------------------------------------------
 
@@ -374,6 +420,103 @@ its row except the nonlinearity at sf, 1.62 V, -40 C, which stays 1.34 % (listed
 The whole circuit at tt, 1.74 V, 27 C met every row of its two benches: count span 373.5, highest
 ring 316.0 MHz, over-range 94.5 counts and recovery 2 counts, windows of 125.43 to 125.70 ns,
 quantization 0.41 counts rms and 0.67 worst, analog power 0.84 mW, and a code error of 0.085 LSB.
+
+Third run, commit 21823e2, with the input pair at 20/0.25 and the core, bias block and phase
+buffers drawn and extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step ratio
+     - Low pulse (ns)
+     - Linearity (%)
+     - Pair Vds (mV)
+     - Settling (%)
+     - Start (ns)
+     - Track (LSB)
+     - ibias off (V)
+   * - sf_1v62_m40
+     - 1.015
+     - 1.01
+     - 0.351
+     - 75
+     - 0.154
+     - 66.2
+     - 7.7e-05
+     - 1.11
+   * - fs_1v62_m40
+     - 1.020
+     - 0.81
+     - 0.055
+     - 232
+     - 0.240
+     - 67.3
+     - 2.7e-05
+     - 1.17
+   * - sf_1v98_85
+     - 1.019
+     - 1.11
+     - 0.065
+     - 584
+     - 0.303
+     - 62.8
+     - 6.0e-05
+     - 1.09
+   * - fs_1v98_85
+     - 1.029
+     - 0.85
+     - 0.149
+     - 750
+     - 0.295
+     - 64.6
+     - 2.9e-05
+     - 1.15
+   * - ss_lowrc_1v62_m40
+     - 1.017
+     - 0.82
+     - no figure
+     - 151
+     - 0.133
+     - 71.7
+     - 5.2e-06
+     - 1.10
+   * - ss_lowrc_1v98_85
+     - 1.024
+     - 0.87
+     - 0.075
+     - 665
+     - 0.453
+     - 65.3
+     - 6.0e-05
+     - 1.07
+   * - ff_highrc_1v62_m40
+     - 1.015
+     - 1.03
+     - 0.025
+     - 153
+     - 0.123
+     - 60.7
+     - 4.7e-05
+     - 1.19
+   * - ff_highrc_1v98_85
+     - 1.020
+     - 1.06
+     - 0.080
+     - 670
+     - 0.194
+     - 60.1
+     - 4.5e-05
+     - 1.17
+
+
+The nonlinearity at sf, 1.62 V, -40 C now meets its row (0.351 %, 75 mV across the pair). One new
+case failed: at ss with low-resistance passives, 1.62 V, -40 C the linearity bench gave no figure,
+because its 80 ns levels (shortened from 110 ns to save CI time) leave one rising edge of the slowest
+output of ring P in a level's 35 ns window near -110 mV. The bench must read such a level; it is
+listed in signoff/pending. Settling reads at most 0.453 % (ss_lowrc, 1.98 V, 85 C) against 0.5 %.
+The second command of the target, the whole circuit at tt, 1.74 V, 27 C, did not run, because make
+stopped at the failure.
 
 Not run for this cut
 --------------------

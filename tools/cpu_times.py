@@ -52,7 +52,7 @@ def main():
         "of the code bench are left out (each costs what one code run costs).",
     ]
     if args.beside:
-        lines += [f"The benches shared the machine with {args.beside}, which raises each run's CPU time a little."]
+        lines += [f"The benches shared the machine with {args.beside}, which raised each run's CPU time by an amount not measured."]
     lines += [
         "",
         ".. list-table::",
