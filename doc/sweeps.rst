@@ -516,7 +516,12 @@ because its 80 ns levels (shortened from 110 ns to save CI time) leave one risin
 output of ring P in a level's 35 ns window near -110 mV. The bench must read such a level; it is
 listed in signoff/pending. Settling reads at most 0.453 % (ss_lowrc, 1.98 V, 85 C) against 0.5 %.
 The second command of the target, the whole circuit at tt, 1.74 V, 27 C, did not run, because make
-stopped at the failure.
+stopped at the failure, and was then run alone (``signoff sim sweeps/crossings.toml conversion code
+--corner tt_1v74_27 --samples 0``). It met every row of its two benches: count span 361.75,
+highest ring 306.6 MHz, over-range 87.5 counts and recovery 0.75, steps 1.75 counts, windows of
+125.66 to 126.03 ns, quantization 0.72 counts rms and 1.55 worst, analog power 0.80 mW, and a code
+error of 0.797 LSB. With 100 ns levels the linearity bench read 0.063 % at ss_lowrc, 1.62 V, -40 C
+and 0.079 % at tt in design-time runs; that change is not yet in the bench.
 
 Not run for this cut
 --------------------
