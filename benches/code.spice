@@ -36,9 +36,9 @@ xdut inp inn refp refn ibias en take_in take_zero take_ref
 + ph_t1 ph_t2 ph_t3 ph_t1_b ph_t2_b ph_t3_b vdd 0 topvcoq
 
 * device bypass, off by default in this ngspice, skips a transistor whose terminals have not moved
-* and takes a quarter off the run; over the code bench at tt it read the count at full-scale
-* reference as 182.25 against 183.25 and the code error as 0.263 against 0.174 LSB; linearity and
-* settling run without it, as it doubled the linearity figure
+* and takes a quarter off the run; over the code bench at tt (design-time runs, 25/0.25 input pair)
+* it read the count at full-scale reference as 182.25 against 183.25 and the code error as 0.263
+* against 0.174 LSB; linearity and settling run without it, as it doubled the linearity figure
 .options bypass=1
 
 .control

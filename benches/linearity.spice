@@ -85,8 +85,9 @@ cpin_n2_b ph_n2_b 0 25f
 cpin_n3_b ph_n3_b 0 25f
 
 * the ring edges are read from these traces between time points, so the frequency error comes from
-* the time step alone; at tt a truncation tolerance of 3 read 0.104 % and a 60 ps step bound 0.032 %
-* against 0.056 % at 1 and a relative tolerance of 1e-3; 2e-3 reads 0.051 % in half the time
+* the time step alone; at tt (design-time runs, 50/0.5 input pair, schematic buffers) a truncation
+* tolerance of 3 read 0.104 % and a 60 ps step bound 0.032 % against 0.056 % at 1 and a relative
+* tolerance of 1e-3; 2e-3 read 0.051 % in half the time
 .options reltol=2e-3 trtol=1
 
 .control

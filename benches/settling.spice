@@ -75,7 +75,8 @@ xgm_held inp_held inn_held held_p held_n nbias_held pbias_held pcasc_held en_hel
 vhold_p held_p 0 0.9
 vhold_n held_n 0 0.9
 
-* a truncation tolerance of 3 reads the error at tt within 1e-5 % of a run at 1, with 57 % of its time points
+* a truncation tolerance of 3 read the error at tt within 1e-5 % of a run at 1, with 57 % of its time
+* points (design-time runs, 50/0.5 input pair, schematic buffers)
 .options trtol=3
 
 .control

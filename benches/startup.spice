@@ -43,9 +43,9 @@ aedge [en ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph
 + d_t1 d_t2 d_t3 d_t1_b d_t2_b d_t3_b] edge
 
 * device bypass, off by default in this ngspice, skips a transistor whose terminals have not moved
-* and takes a quarter off the run; over the code bench at tt it read the count at full-scale
-* reference as 182.25 against 183.25 and the code error as 0.263 against 0.174 LSB; linearity and
-* settling run without it, as it doubled the linearity figure
+* and takes a quarter off the run; over the code bench at tt (design-time runs, 25/0.25 input pair)
+* it read the count at full-scale reference as 182.25 against 183.25 and the code error as 0.263
+* against 0.174 LSB; linearity and settling run without it, as it doubled the linearity figure
 .options bypass=1
 
 .control
