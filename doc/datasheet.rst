@@ -34,8 +34,8 @@ After enable rises, the logic waits 32 timer cycles and for its clk-domain synch
 releases on the second clk edge after en, then measures M between the next two clk edges. The
 input is tracked in the clock period that starts M, so the sample taken on the edge that completes
 M gives the first valid result. With en raised at least 250 ns before the second clk edge, that is
-the sample at the third clk edge after en; otherwise the sequence starts one edge later. While en is low the input
-switches stay closed, so the hold capacitors hold the input when the rings start.
+the sample at the third clk edge after en; with less, it may start one edge later. While en is
+low the input switches stay closed, so the hold capacitors hold the input when the rings start.
 
 Pins
 ----
@@ -66,7 +66,8 @@ Pins
      - 5 MHz conversion clock; the rising edge is the sampling instant; 40 to 60 % duty
    * - en
      - in
-     - enable; low turns off the bias outputs and the rings and resets the logic
+     - enable; low stops the rings and resets the logic, but does not power the block down: the
+       bias block still draws supply current
    * - mode[1:0]
      - in
      - 00 normal, 01 input shorted to common mode, 10 reference applied, 11 as normal; latched
@@ -127,7 +128,7 @@ centred on each instant (bench settling, five corners, extracted core, bias and 
 
 .. image:: images/startup.png
 
-Cycle frequency of each ring after enable at tt (bench startup, extracted core, bias and buffers,
+Cycle frequency of each ring after enable at tt and zero differential input (bench startup, extracted core, bias and buffers,
 sign-off run of commit 21823e2).
 
 .. image:: images/vco_core_layout.png

@@ -94,7 +94,9 @@ belongs to the logic rework, the logic bench or the model, none of which is buil
    * - DR-9
      - Opening the ibias path with en low leaves 10 uA with nowhere to go, 60 V on the pin.
      - invalid start-up bench, reliability
-     - The input diode stays connected with en low; only the mirror outputs are switched off.
+     - The input diode stays connected with en low; nbias is grounded and pbias and pcasc pulled
+       up. En low is no power-down: the cascode sink, its gate on the input diode, keeps pbias
+       and pcasc below vdd and draws supply current.
      - row ibias_pin_disabled (bench startup at every corner, pin voltage with en low).
    * - DR-10
      - CPU budget of the plan understated.

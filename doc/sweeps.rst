@@ -321,8 +321,8 @@ First run, commit 0f7f801. Two cases failed:
   -40 C", gives the cause and the two fixes tried. It stays a listed failure.
 
 Every other figure of that run met its row: settling at most 0.464 % (ss_lowrc, 1.98 V, 85 C),
-linearity at most 0.147 % elsewhere, start-up at most 74.2 ns, track residual at most 7.7e-5 LSB,
-and the bias pin between 1.07 and 1.19 V with en low.
+linearity at most 0.147 % elsewhere, start-up at most 74.2 ns at zero differential input, track
+residual at most 7.7e-5 LSB, and the bias pin between 1.07 and 1.19 V with en low.
 
 Second run, commit 83adc59 (low-threshold pull-downs in the buffers):
 
@@ -414,8 +414,8 @@ Second run, commit 83adc59 (low-threshold pull-downs in the buffers):
 Each column is the worst over the bench's figures at that corner: the largest step ratio and the
 shortest low pulse from 4 to 64 uA (bench ring_block), the nonlinearity and the least voltage across
 the input pair (linearity), the error 20 ns after a full-scale step (settling), the later of the two
-starts (startup), the track residual and the bias pin with en low (bias_block). Every figure meets
-its row except the nonlinearity at sf, 1.62 V, -40 C, which stays 1.34 % (listed above).
+starts at zero differential input (startup), the track residual and the bias pin with en low
+(bias_block). Every figure meets its row except the nonlinearity at sf, 1.62 V, -40 C, which stays 1.34 % (listed above).
 
 The whole circuit at tt, 1.74 V, 27 C met every row of its two benches: count span 373.5, highest
 ring 316.0 MHz, over-range 94.5 counts and recovery 2 counts, windows of 125.43 to 125.70 ns,

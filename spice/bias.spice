@@ -25,7 +25,8 @@ xpref_2 tap_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps
 xpcasc_1 pbias pcasc tap_ref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ short channel lowers its vsg, so the unit keeps about 0.3 V
 xpcasc_2 pbias pcasc tap_ref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* pmos lines off
+* pmos lines pulled up with en low; xcasc_sink, its gate on the diode, still sinks through xshift,
+* so pbias and pcasc stay below vdd and the block draws supply current: en low is no power-down
 xpbias_off pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpcasc_off pcasc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 

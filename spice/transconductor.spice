@@ -39,7 +39,8 @@ xsink_p out_p nbias vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=2 as=1.51 ad=1.51 ps
 xsink_n out_n nbias vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=2 as=1.51 ad=1.51 ps=10.98 pd=10.98
 
 * off state
-* with en low every bias line is off, so these pull the floating nodes to vdd: the pair
+* with en low nbias is grounded and pbias and pcasc are pulled up, though not to vdd (see the
+* bias block), so these pull the floating nodes to vdd: the pair
 * then sees its sources above its gates and the mirrors see no gate drive
 xoff_centre centre en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xoff_load_p load_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
