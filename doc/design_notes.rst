@@ -240,7 +240,9 @@ benches end 200 ns after their last sample, settling at 460 ns, and the start-up
 but matches what a two-core machine does. Shorter linearity levels were tried and dropped: at 60 ns
 a level's window held a single edge of the slowest output at tt, and bypass at a relative
 tolerance of 1e-3 still read 0.154 % against 0.078 %. The clean-clone CI of commit 21823e2 then
-took 164 minutes of CPU and 43 minutes of wall time on 8 cores.
+took 164 minutes of CPU and 43 minutes of wall time on 8 cores. The same benches took 214 minutes
+of CPU in the clean-clone CI of commit eafb85e, on a slower machine in a later session, so the
+budget is open again (doc/ci_time.rst, signoff/pending ci_cpu_budget).
 
 The start-up bench shows what the shorter wait costs: at ss_1v62_m40 the timer runs 0.44 % fast
 when M is measured (184.51 against 185.31 MHz, extracted core, design-time run), where the 64-cycle
