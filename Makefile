@@ -41,9 +41,10 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off, every configuration in signoff/
-# at most four runs side by side: eight ngspice runs on eight cores took a sixth more CPU each
-# than runs with cores to spare, and the CPU time is what a two-core machine pays for
-JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# at most two runs side by side, as on a two-core machine: the start-up bench at tt took 53 s alone,
+# 59 s beside one other run and 71 s beside three (8 cores, 2026-12-21), and the CPU time is what a
+# two-core machine pays for
+JOBS := $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))
 
 signoff: setup
 	for config in signoff/*.toml; do \
