@@ -1,29 +1,27 @@
 CI wall time and CPU time
 =========================
 
-``.ci/run`` on commit eafb85e, in a clean clone with an empty HOME, alone on a machine with 8
+``.ci/run`` on commit 41e58ca, in a clean clone with an empty HOME, alone on a machine with 8
 cores (AMD EPYC at 2.0 GHz), 2026-12-21:
 
-- wall time 3359 s (56 min): 18 s for the tests, 3116 s for the spec check of topvcoq and 174 s
+- wall time 4892 s (82 min): 17 s for the tests, 4664 s for the spec check of topvcoq and 188 s
   for the deviation bench of vco_core, with the layout, extraction, DRC and LVS in the rest;
-- CPU time 214 min (212 min 37 s of user and 1 min 41 s of system time of every process the run
-  started, from the shell's ``times``), **over the budget of 200 minutes**;
+- CPU time 161 min (159 min 27 s of user and 1 min 18 s of system time of every process the run
+  started, from the shell's ``times``), within the budget of 200 minutes;
 - verdict SIGNOFF OPEN for topvcoq, every failing item on the pending list, and SIGNOFF PASS for
-  vco_core. Every figure of the spec table equals that of the run of 21823e2.
+  vco_core. Every figure of the spec table equals that of the runs of 21823e2 and eafb85e.
 
-Its benches, circuits and simulator settings are those of 21823e2, which took 164 CPU-minutes in
-the session before: eafb85e and the commits between changed only comments, documents and the
-pending list, and every figure came out the same, so the simulator took the same steps. The same
-runs took longer on this session's machine (code 538 s a run against 365, start-up 71 s against
-38 s, as means over the bench's runs), so the machine's speed, not the design, moved the figure.
-The budget stays open in signoff/pending (ci_cpu_budget) until the benches are made cheaper.
+Its benches, circuits and simulator settings are those of 21823e2. The run of eafb85e, with the
+same benches four at a time, took 214 CPU-minutes on this machine, where the same runs had taken
+164 in the session before. Side by side, ngspice runs slow each other down: the start-up bench at
+tt took 53 s alone, 59 s beside one other run and 71 s beside three. The sign-off now runs at
+most two benches side by side (``make signoff``), as a two-core machine does, which cut each run by
+about a fifth (conversion at tt 478 s against 571 s) and the whole by 53 CPU-minutes, for 25 more
+minutes of wall time on 8 cores. On a two-core machine the run is the same two at a time, so it
+should take about the same 82 minutes there at this machine's speed, an estimate that was not
+measured on such a machine, within CI's limit of 120.
 
-The sign-off runs at most four benches side by side (``make signoff``). On a two-core machine it
-runs two, so the run there would take about 110 minutes of wall time at this machine's speed (its
-CPU time over two cores, an estimate that was not measured on such a machine), close to CI's limit
-of 120.
-
-Each bench's share, as the summed run times in the run folders of that run (four runs side by side,
+Each bench's share, as the summed run times in the run folders of that run (two runs side by side,
 so each run's wall time is close to its CPU time):
 
 .. list-table::
@@ -35,32 +33,32 @@ so each run's wall time is close to its CPU time):
      - Share
    * - code (five corners and six mismatch samples, 3.7 us each)
      - 11
-     - 5919
-     - 48.0 %
+     - 4234
+     - 45.7 %
    * - conversion (3.7 us)
      - 5
-     - 2857
-     - 23.2 %
+     - 2248
+     - 24.3 %
    * - linearity
      - 5
-     - 1922
-     - 15.6 %
+     - 1494
+     - 16.1 %
    * - enable_phase (1.25 us)
      - 4
-     - 551
+     - 415
      - 4.5 %
    * - settling
      - 5
-     - 449
+     - 335
      - 3.6 %
    * - startup
      - 5
-     - 355
-     - 2.9 %
+     - 284
+     - 3.1 %
    * - ring_block, noise, track
      - 10
-     - 284
-     - 2.3 %
+     - 247
+     - 2.7 %
 
 Earlier runs, a clean clone each:
 
@@ -104,7 +102,11 @@ Earlier runs, a clean clone each:
    * - eafb85e
      - 3359
      - 214
-     - comments and documents only; this session's machine (above)
+     - comments and documents only, on this session's machine (above), four benches side by side
+   * - 41e58ca
+     - 4892
+     - 161
+     - two benches side by side (above)
 
 doc/design_notes.rst ("Simulation time" and "CI over its CPU budget") gives the accuracy of each
 simulator setting against tighter runs.

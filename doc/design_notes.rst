@@ -236,13 +236,15 @@ With bypass the clean-clone CI took 212 minutes (commit 901db83, alone on 8 core
 by side). A run's CPU time grows when every core is busy: the 400 ns run above took 43 s beside one
 other run and 50 s beside two. So the records were trimmed once more (the code and conversion
 benches end 200 ns after their last sample, settling at 460 ns, and the start-up bench restarts at
-500 ns), and the sign-off runs at most four benches side by side, which costs wall time on 8 cores
-but matches what a two-core machine does. Shorter linearity levels were tried and dropped: at 60 ns
+500 ns), and the sign-off ran at most four benches side by side, which cost wall time on 8 cores
+but did not match what a two-core machine does. Shorter linearity levels were tried and dropped: at 60 ns
 a level's window held a single edge of the slowest output at tt, and bypass at a relative
 tolerance of 1e-3 still read 0.154 % against 0.078 %. The clean-clone CI of commit 21823e2 then
 took 164 minutes of CPU and 43 minutes of wall time on 8 cores. The same benches took 214 minutes
-of CPU in the clean-clone CI of commit eafb85e, on a slower machine in a later session, so the
-budget is open again (doc/ci_time.rst, signoff/pending ci_cpu_budget).
+of CPU in the clean-clone CI of commit eafb85e, on a slower machine in a later session, where the
+start-up bench at tt took 53 s alone, 59 s beside one other run and 71 s beside three. With at
+most two runs side by side the clean-clone CI of commit 41e58ca took 161 minutes of CPU and 82 of
+wall time on 8 cores (doc/ci_time.rst).
 
 The start-up bench shows what the shorter wait costs: at ss_1v62_m40 the timer runs 0.44 % fast
 when M is measured (184.51 against 185.31 MHz, extracted core, design-time run), where the 64-cycle
