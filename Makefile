@@ -42,8 +42,8 @@ test: setup
 
 # the whole sign-off, every configuration in signoff/
 # at most two runs side by side, as on a two-core machine: the start-up bench at tt took 53 s alone,
-# 59 s beside one other run and 71 s beside three (8 cores, 2026-12-21), and the CPU time is what a
-# two-core machine pays for
+# 59 s beside one other run and 71 s beside three (design-time runs with the extracted blocks, 8 cores,
+# 2026-12-21), and the CPU time is what a two-core machine pays for
 JOBS := $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))
 
 signoff: setup

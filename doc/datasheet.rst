@@ -128,8 +128,8 @@ centred on each instant (bench settling, five corners, extracted core, bias and 
 
 .. image:: images/startup.png
 
-Cycle frequency of each ring after enable at tt and zero differential input (bench startup, extracted core, bias and buffers,
-sign-off run of commit 21823e2).
+Cycle frequency of each ring after enable at tt and zero differential input (bench startup,
+extracted core, bias and buffers, sign-off run of commit 21823e2).
 
 .. image:: images/vco_core_layout.png
 
