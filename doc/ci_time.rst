@@ -11,14 +11,19 @@ cores (AMD EPYC at 2.0 GHz), 2026-12-21:
 - verdict SIGNOFF OPEN for topvcoq, every failing item on the pending list, and SIGNOFF PASS for
   vco_core. Every figure of the spec table equals that of the runs of 21823e2 and eafb85e.
 
-Its benches, circuits and simulator settings are those of 21823e2. The run of eafb85e, with the
+The clean-clone run of 85bcb02, the same benches two at a time and only the results-table tool
+and documents changed, took 5384 s of wall time and 177 CPU-minutes (175 min 21 s user, 1 min 24 s
+system) with the same verdicts and figures: the same runs vary by a tenth from one run to the next
+on this machine.
+
+The benches, circuits and simulator settings of both runs are those of 21823e2. The run of eafb85e, with the
 same benches four at a time, took 214 CPU-minutes on this machine, where the same runs had taken
 164 in the session before. Side by side, ngspice runs slow each other down: the start-up bench at
 tt took 53 s alone, 59 s beside one other run and 71 s beside three. The sign-off now runs at
 most two benches side by side (``make signoff``), as a two-core machine does, which cut each run by
 about a fifth (conversion at tt 478 s against 571 s) and the whole by 53 CPU-minutes, for 25 more
 minutes of wall time on 8 cores. On a two-core machine the run is the same two at a time, so it
-should take about the same 82 minutes there at this machine's speed, an estimate that was not
+should take about the same 82 to 90 minutes there at this machine's speed, an estimate that was not
 measured on such a machine, within CI's limit of 120.
 
 Each bench's share, as the summed run times in the run folders of that run (two runs side by side,
@@ -107,6 +112,10 @@ Earlier runs, a clean clone each:
      - 4892
      - 161
      - two benches side by side (above)
+   * - 85bcb02
+     - 5384
+     - 177
+     - results-table tool and documents only; two benches side by side
 
 doc/design_notes.rst ("Simulation time" and "CI over its CPU budget") gives the accuracy of each
 simulator setting against tighter runs.
