@@ -76,11 +76,15 @@ sweep-enable: setup
 	signoff sim $(CONFIG) enable_phase --corner $(CORNERS) --at en_lead=1e-9,25e-9,100e-9,175e-9
 
 # each block's shortest bench at the crossings of the specification's ranges, and the whole
-# circuit at a supply between the locked ones
+# circuit at a supply between the locked ones; the second command runs when the first fails, and
+# the target fails when either does
 sweep-crossings: setup
+	status=0; \
 	signoff sim sweeps/crossings.toml bias_block track ring_block settling linearity startup \
-	  --corner $(CROSSINGS) --out build/signoff/crossings
-	signoff sim sweeps/crossings.toml conversion code --corner tt_1v74_27 --out build/signoff/crossings-1v74
+	  --corner $(CROSSINGS) --out build/signoff/crossings || status=1; \
+	signoff sim sweeps/crossings.toml conversion code --corner tt_1v74_27 \
+	  --out build/signoff/crossings-1v74 || status=1; \
+	exit $$status
 
 # plots of the main curves from the last runs of linearity, settling and startup
 plots:

@@ -4,9 +4,12 @@ linearity of the differential frequency at 17 dc inputs, sampler in track, core 
 .include ../spice/vco_core.spice
 .include ../spice/phase_buffer.spice
 
-* 17 levels from -125 mV to +125 mV, 80 ns each after a 250 ns start
+* 17 levels from -125 mV to +125 mV, 100 ns each after a 250 ns start: the post reads each level
+* from 25 ns after its step to 2 ns before the next, 73 ns, which holds two periods of a ring down to
+* 27 MHz; the slowest reached, ring P at -125 mV at ss with low-resistance passives, 1.62 V, -40 C,
+* runs at 35 MHz, where 80 ns levels read from 40 ns left one rising edge in a window
 .param t_first=250n
-.param t_level=80n
+.param t_level=100n
 .param step=15.625m
 
 vdd vdd 0 {vdd}
@@ -93,13 +96,13 @@ cpin_n3_b ph_n3_b 0 25f
 .control
 save diff xcore.xgm.load_p xcore.xgm.load_n xcore.xgm.source_p xcore.xgm.source_n
 save vdd ph_p1 ph_p2 ph_p3 ph_p1_b ph_p2_b ph_p3_b ph_n1 ph_n2 ph_n3 ph_n1_b ph_n2_b ph_n3_b
-tran 1n 1610n
+tran 1n 1950n
 let pair_vds_p = v(xcore.xgm.load_p)-v(xcore.xgm.source_p)
 let pair_vds_n = v(xcore.xgm.load_n)-v(xcore.xgm.source_n)
-meas tran pair_p_min min pair_vds_p from=100n to=1610n
-meas tran pair_n_min min pair_vds_n from=100n to=1610n
-meas tran tail_p_min min v(xcore.xgm.source_p) from=100n to=1610n
-meas tran tail_n_min min v(xcore.xgm.source_n) from=100n to=1610n
+meas tran pair_p_min min pair_vds_p from=100n to=1950n
+meas tran pair_n_min min pair_vds_n from=100n to=1950n
+meas tran tail_p_min min v(xcore.xgm.source_p) from=100n to=1950n
+meas tran tail_n_min min v(xcore.xgm.source_n) from=100n to=1950n
 let pair_vds_min_mv = 500*(pair_p_min+pair_n_min-abs(pair_p_min-pair_n_min))
 let tail_vds_min_mv = 500*(tail_p_min+tail_n_min-abs(tail_p_min-tail_n_min))
 print pair_vds_min_mv tail_vds_min_mv

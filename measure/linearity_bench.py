@@ -9,12 +9,19 @@ LEVELS = 17
 # the rings and the bias settle during the first level, so its window starts later
 STARTED = 180e-9
 
+# each level is read from SETTLE after its step to GUARD before the next; a step is a sixteenth of
+# the span, and the settling row allows 0.5 % of a full-scale step 20 ns after it, so 25 ns leaves
+# far less than the row's 0.4 %: at tt 25 ns read 0.0779 % against 0.0776 % from 40 ns, and 15 ns
+# 0.0830 % (design-time run on the extracted core, commit 97ff986)
+SETTLE = 25e-9
+GUARD = 2e-9
+
 
 def main():
     folder = run_folder()
     waves = read_wrdata(folder / "phases.txt")
     trace = read_wrdata(folder / "input.txt")
-    found = plateaus(trace["time"], trace["diff"], settle=40e-9, guard=5e-9)
+    found = plateaus(trace["time"], trace["diff"], settle=SETTLE, guard=GUARD)
     if len(found) != LEVELS:
         raise SystemExit(f"the input held {len(found)} levels, not {LEVELS}")
 

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from measure.linearity_bench import STARTED
+from measure.linearity_bench import GUARD, SETTLE, STARTED
 from measure.plateaus import plateaus
 from measure.rings import mean_frequency, ring_frequency, traced_outputs
 from measure.startup import starts_of
@@ -35,7 +35,7 @@ def linearity(root, corners, output):
         rings = rings_of(read_wrdata(folder / "phases.txt"))
         trace = read_wrdata(folder / "input.txt")
         points = []
-        for level, start, stop in plateaus(trace["time"], trace["diff"], settle=40e-9, guard=5e-9):
+        for level, start, stop in plateaus(trace["time"], trace["diff"], settle=SETTLE, guard=GUARD):
             start = max(start, STARTED)
             points.append((level, ring_frequency(rings["p"], start, stop) - ring_frequency(rings["n"], start, stop)))
         vin, fdiff = np.array(points).T

@@ -365,19 +365,30 @@ def test_settling_errors_at_their_delays(monkeypatch, tmp_path, capsys):
 
 # linearity
 
-def linearity_run(folder, cubic=2e9):
-    """17 levels of 80 ns from 250 ns, ring p at 200 MHz + 400 MHz/V v + cubic v^3 and ring n at 200 MHz - 400 MHz/V v."""
-    levels = -0.125 + 0.015625 * np.arange(17)
-    starts = [0.0] + [250 * NS + 80 * NS * index for index in range(16)]
-    end = 1610 * NS
+def linearity_run(folder, cubic=2e9, lag=0.0):
+    """17 levels of 100 ns from 250 ns, ring p at 200 MHz + 400 MHz/V v + cubic v^3 and ring n at 200 MHz - 400 MHz/V v.
 
-    def points(frequency):
+    With lag, ring p runs 50 MHz high for lag after the step to the ninth level.
+    """
+    levels = -0.125 + 0.015625 * np.arange(17)
+    starts = [0.0] + [250 * NS + 100 * NS * index for index in range(16)]
+    end = 1950 * NS
+
+    def points(frequency, lagging=False):
         found = []
-        for level, start in zip(levels, starts):
-            found += [(start, frequency(level))] if start == 0 else [(start, found[-1][1]), (start, frequency(level))]
+        for index, (level, start) in enumerate(zip(levels, starts)):
+            if start == 0:
+                found.append((start, frequency(level)))
+                continue
+            found.append((start, found[-1][1]))
+            if lagging and index == 8 and lag > 0:
+                found += [(start, frequency(level) + 50e6), (start + lag, frequency(level) + 50e6)]
+                found.append((start + lag, frequency(level)))
+            else:
+                found.append((start, frequency(level)))
         return found
 
-    signals = ring("p", points(lambda v: 200e6 + 400e6 * v + cubic * v**3), end)
+    signals = ring("p", points(lambda v: 200e6 + 400e6 * v + cubic * v**3, lagging=True), end)
     signals.update(ring("n", points(lambda v: 200e6 - 400e6 * v), end))
     write_phases(folder / "phases.txt", signals, end)
 
@@ -408,6 +419,17 @@ def test_linearity_of_a_straight_transfer(monkeypatch, tmp_path, capsys):
     found = figures(capsys.readouterr().out)
     assert found["nonlinearity_pct"] == pytest.approx(0, abs=1e-4)
     assert found["fdiff_span_mhz"] == pytest.approx(200, rel=1e-6)
+
+
+def test_linearity_reads_each_level_from_25_ns_after_its_step(monkeypatch, tmp_path, capsys):
+    # a ring off for the first 24 ns of a level is not read; off for 26 ns, 1 ns of it is
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    linearity_run(tmp_path, cubic=0, lag=24 * NS)
+    main_of("linearity_bench")()
+    assert figures(capsys.readouterr().out)["nonlinearity_pct"] == pytest.approx(0, abs=1e-4)
+    linearity_run(tmp_path, cubic=0, lag=26 * NS)
+    main_of("linearity_bench")()
+    assert figures(capsys.readouterr().out)["nonlinearity_pct"] > 0.01
 
 
 def test_linearity_without_a_phase_fails(monkeypatch, tmp_path):
