@@ -109,7 +109,9 @@ The table gives the worst value over the five corners of the specification (ss, 
 ss, 1.98 V, 85 C; tt, 1.8 V, 27 C; ff, 1.62 V, -40 C; ff, 1.98 V, 85 C), and for the mismatch row
 over six fixed-seed samples at tt, from the run named in the README. Its last column names the
 view: the drawn blocks (core, bias block, phase buffer) come from their extracted netlists, the
-sampler and the timer ring from their schematics.
+sampler and the timer ring from their schematics. Over 30 fixed-seed samples at tt, with the same
+views, the worst code error was 1.68 LSB (sample 9) and the mean 0.72 LSB (design sweep of commit
+97ff986, recorded in Sweeps outside CI, section Mismatch).
 
 .. include:: results.rst
 

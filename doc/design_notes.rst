@@ -211,8 +211,9 @@ core at tt:
   relative tolerance of 2e-3 (the setting taken, with half the time points), 0.104 % at a
   truncation tolerance of 3 and 0.939 % at 7. Settling read 0.32554 % at 3 against 0.32553 % at
   1, with 57 % of the time points;
-- the levels of the linearity bench are 80 ns long after a 250 ns start (110 ns after 400 ns), and
-  the settling step comes at 280 ns (400 ns);
+- the levels of the linearity bench became 80 ns long after a 250 ns start (110 ns after 400 ns;
+  100 ns since "Linearity level too short for the slowest ring" below), and the settling step comes
+  at 280 ns (400 ns);
 - the logic waits 32 timer cycles after en instead of 64, its clk-domain capture bank is marked
   ready on the edge that releases its synchronizer, and the frame of the first edge of M tracks at
   once, so the first result is the sample at the third clk edge after en; the code and conversion
@@ -338,6 +339,18 @@ from Akima curves that are local to each edge.
 **First linearity point taken during start-up.** The first of the 17 levels began with the rings,
 so its window held the bias start-up and read 80 MHz for a ring that settles at 61 MHz. The first
 level is now 250 ns long and its window starts 180 ns after the run.
+
+**Linearity level too short for the slowest ring.** The linearity bench's levels were cut from
+110 to 80 ns to save CI time, each read from 40 ns after its step to 5 ns before the next: 35 ns.
+Ring P at -125 mV runs at 35.1 MHz (28.5 ns) at ss with low-resistance passives, 1.62 V, -40 C, so
+the crossings sweep of commit 21823e2 found one of its outputs with a single rising edge in a
+window and no figure; at tt the slowest ring (68.7 MHz) left two edges in some windows. The levels
+are now 100 ns and each is read from 25 ns after its step to 2 ns before the next, 73 ns, two
+periods of a ring down to 27 MHz. The settling row allows 0.5 % of a full-scale step 20 ns after it
+and a level's step is a sixteenth of the span; reading the same tt run from 25 ns and from 40 ns
+gave 0.0818 and 0.0812 %. Design-time runs on the extracted core (commit 97ff986 with this change):
+0.0657 % at that crossing, at least two rising edges of every output in every window, and 0.0818 %
+at tt, against 0.0776 % with the 80 ns levels; the run is 1950 ns instead of 1610 ns.
 
 **Deviation bench blind to a dropping buffer.** The first drawing of the phase buffer dropped edges
 on ph_n1 at the highest ring frequency, and the deviation post simply counted fewer edges, so it

@@ -49,10 +49,11 @@ belongs to the logic rework, the logic bench or the model, none of which is buil
    * - DR-4
      - No headroom in the input stack at ss, 1.62 V, -40 C and full scale: the pair kept 80 mV.
      - blocks linearity, code
-     - Loads 70/0.5 in ten fingers, pair 50/0.5 in moderate inversion, single-device tails; the
+     - Loads 70/0.5 in ten fingers, pair 20/0.25 in ten fingers, single-device tails; the
        linearity bench prints the least voltage across the pair and the tails at every corner.
-       At the crossing sf, 1.62 V, -40 C the pair keeps only 36 mV at full scale and the row is
-       missed (1.33 %); that case is open (doc/design_notes.rst, doc/sweeps.rst).
+       At the crossing sf, 1.62 V, -40 C the first pair (50/0.5) kept only 36 mV at full scale and
+       missed the row (1.33 %); the 20/0.25 pair keeps 75 mV there and reads 0.350 % (crossings
+       sweep of commit 570391a, extracted core; doc/design_notes.rst, doc/sweeps.rst).
      - bench linearity at every corner, figures pair_vds_min_mv and tail_vds_min_mv beside
        nonlinearity_pct; row linearity.
    * - DR-5

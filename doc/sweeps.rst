@@ -3,8 +3,8 @@ Sweeps outside CI
 
 These runs take longer than CI allows or serve design only. Each is a make target; its last
 recorded result is given here, failures too. Each section names the blocks that were drawn and
-extracted when it ran; the bias block and the phase buffer were drawn after the sweeps below, which
-ran them from schematic netlists.
+extracted when it ran; the earlier sweeps ran the bias block and the phase buffer from schematic
+netlists, before they were drawn.
 
 Ring block at the five corners (``make sweep-ring``)
 ----------------------------------------------------
@@ -254,15 +254,25 @@ the six of the sign-off run). Every sample meets the 2 LSB row; the worst is sam
      - -1.75
      - 188
 
-Second run, commit 21823e2, with the input pair at 20/0.25 and the bias block and phase buffers
-drawn: ``make sweep-mismatch`` was started beside the crossings sweep and did not finish in the
-session. The tt run and samples 1 to 6 finished; they read as the six samples of the sign-off run of
-the same commit, with the worst at 1.44 LSB (sample 1), up from 1.16 LSB with the 50/0.5 pair.
-Samples 7 to 30 were not run to the end, so the 30-sample figure of the current pair is still open.
+Second run, commit 97ff986, whose circuit is that of commit 21823e2: the input pair at 20/0.25,
+and the core, the bias block and the phase buffers drawn and extracted (the sampler and the timer
+ring from schematics). The command of ``make sweep-mismatch``, given ``-j 6``, ran beside two
+linearity runs on 8 cores and took 17 minutes (2026-12-21); an earlier start beside the crossings sweep had
+finished only samples 1 to 6, which read here as they did there. Every sample meets the 2 LSB row:
+the worst is sample 9 at 1.68 LSB, then samples 1 (1.44) and 7 (1.43), and the mean over the 30 is
+0.72 LSB, against a worst of 1.29 and a mean of 0.61 with the 50/0.5 pair. No sample needed a fix.
+COUNT_0 spans -9.75 to 12.25 and COUNT_FS 167.5 to 191.25 over the samples (tt without mismatch:
+0 and 180.25, code error 0.44 LSB).
 
 .. list-table::
    :header-rows: 1
 
+   * - Sample
+     - Code error (LSB)
+     - Code at +62.5 mV
+     - Code at -62.5 mV
+     - COUNT_0
+     - COUNT_FS
    * - 1
      - 1.438
      - 63.28
@@ -275,6 +285,12 @@ Samples 7 to 30 were not run to the end, so the 30-sample figure of the current 
      - -63.37
      - 7
      - 185.25
+   * - 3
+     - 1.088
+     - 64.91
+     - -62.91
+     - 1
+     - 177.5
    * - 4
      - 0.634
      - 64.27
@@ -299,6 +315,144 @@ Samples 7 to 30 were not run to the end, so the 30-sample figure of the current 
      - -65.43
      - 12.25
      - 191.25
+   * - 8
+     - 0.090
+     - 64.09
+     - -63.91
+     - -2
+     - 176.25
+   * - 9
+     - 1.682
+     - 64.62
+     - -62.32
+     - -4
+     - 176.75
+   * - 10
+     - 0.352
+     - 63.65
+     - -64.18
+     - 6
+     - 188
+   * - 11
+     - 0.799
+     - 64.44
+     - -63.20
+     - 10.25
+     - 190.5
+   * - 12
+     - 0.985
+     - 64.45
+     - -63.02
+     - 1.5
+     - 180.25
+   * - 13
+     - 0.786
+     - 63.39
+     - -64.79
+     - -1.75
+     - 181.5
+   * - 14
+     - 0.808
+     - 63.19
+     - -63.91
+     - 8
+     - 186.25
+   * - 15
+     - 1.094
+     - 63.45
+     - -65.09
+     - 4.5
+     - 180
+   * - 16
+     - 0.271
+     - 63.91
+     - -64.27
+     - -9.75
+     - 167.5
+   * - 17
+     - 0.264
+     - 63.74
+     - -64.09
+     - 1.5
+     - 183.25
+   * - 18
+     - 1.055
+     - 64.53
+     - -62.95
+     - 3.75
+     - 185.75
+   * - 19
+     - 0.440
+     - 64.09
+     - -64.44
+     - 0.75
+     - 182.5
+   * - 20
+     - 0.618
+     - 64.26
+     - -63.38
+     - -8
+     - 173.25
+   * - 21
+     - 0.358
+     - 64.36
+     - -64.36
+     - 4.25
+     - 183.25
+   * - 22
+     - 0.357
+     - 64.36
+     - -64.18
+     - 1
+     - 180.5
+   * - 23
+     - 0.628
+     - 64.09
+     - -63.37
+     - 1.75
+     - 180
+   * - 24
+     - 0.971
+     - 63.21
+     - -64.97
+     - 4
+     - 185.25
+   * - 25
+     - 0.723
+     - 63.82
+     - -64.72
+     - -1
+     - 176
+   * - 26
+     - 1.331
+     - 63.73
+     - -65.33
+     - 1
+     - 181.25
+   * - 27
+     - 0.450
+     - 64.27
+     - -64.45
+     - 3.5
+     - 181.25
+   * - 28
+     - 0.536
+     - 64.00
+     - -64.54
+     - 4.75
+     - 183.75
+   * - 29
+     - 1.079
+     - 64.36
+     - -65.08
+     - -1.25
+     - 176.75
+   * - 30
+     - 0.000
+     - 64.00
+     - -64.00
+     - 1.75
+     - 181.25
 
 Crossings of the specification's ranges (``make sweep-crossings``)
 ------------------------------------------------------------------
@@ -513,8 +667,8 @@ buffers drawn and extracted:
 The nonlinearity at sf, 1.62 V, -40 C now meets its row (0.351 %, 75 mV across the pair). One new
 case failed: at ss with low-resistance passives, 1.62 V, -40 C the linearity bench gave no figure,
 because its 80 ns levels (shortened from 110 ns to save CI time) leave one rising edge of the slowest
-output of ring P in a level's 35 ns window near -110 mV. The bench must read such a level; it is
-listed in signoff/pending. Settling reads at most 0.453 % (ss_lowrc, 1.98 V, 85 C) against 0.5 %.
+output of ring P in a level's 35 ns window near -110 mV. The bench must read such a level: the fourth
+run below has the mended bench. Settling reads at most 0.453 % (ss_lowrc, 1.98 V, 85 C) against 0.5 %.
 The second command of the target, the whole circuit at tt, 1.74 V, 27 C, did not run, because make
 stopped at the failure, and was then run alone (``signoff sim sweeps/crossings.toml conversion code
 --corner tt_1v74_27 --samples 0``). It met every row of its two benches: count span 361.75,
@@ -523,8 +677,125 @@ highest ring 306.6 MHz, over-range 87.5 counts and recovery 0.75, steps 1.75 cou
 error of 0.797 LSB. With 100 ns levels the linearity bench read 0.063 % at ss_lowrc, 1.62 V, -40 C
 and 0.079 % at tt in design-time runs; that change is not yet in the bench.
 
-Not run for this cut
---------------------
+Fourth run, commit 570391a: the circuit of 21823e2, with the linearity bench's levels of 100 ns
+read from 25 ns after each step to 2 ns before the next (doc/design_notes.rst, "Linearity level too
+short for the slowest ring"). The core, bias block and phase buffers are drawn and extracted, the
+sampler and the timer ring are schematics. ``make sweep-crossings``, 2026-12-21, on 8 cores:
 
-``make sweep-track`` (track residual at seven supplies) and ``make sweep-enable`` (the enable phase
-bench at four enable phases and five corners) were not run for this cut.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step ratio
+     - Low pulse (ns)
+     - Linearity (%)
+     - Pair Vds (mV)
+     - Settling (%)
+     - Start (ns)
+     - Track (LSB)
+     - ibias off (V)
+   * - sf_1v62_m40
+     - 1.014
+     - 1.01
+     - 0.350
+     - 75
+     - 0.154
+     - 66.2
+     - 7.7e-05
+     - 1.11
+   * - fs_1v62_m40
+     - 1.020
+     - 0.81
+     - 0.055
+     - 232
+     - 0.240
+     - 67.3
+     - 2.7e-05
+     - 1.17
+   * - sf_1v98_85
+     - 1.019
+     - 1.11
+     - 0.073
+     - 584
+     - 0.303
+     - 62.8
+     - 6.0e-05
+     - 1.09
+   * - fs_1v98_85
+     - 1.029
+     - 0.85
+     - 0.151
+     - 750
+     - 0.295
+     - 64.6
+     - 2.9e-05
+     - 1.15
+   * - ss_lowrc_1v62_m40
+     - 1.017
+     - 0.82
+     - 0.066
+     - 151
+     - 0.133
+     - 71.7
+     - 5.2e-06
+     - 1.10
+   * - ss_lowrc_1v98_85
+     - 1.024
+     - 0.87
+     - 0.071
+     - 665
+     - 0.453
+     - 65.3
+     - 6.0e-05
+     - 1.07
+   * - ff_highrc_1v62_m40
+     - 1.015
+     - 1.03
+     - 0.015
+     - 153
+     - 0.123
+     - 60.7
+     - 4.7e-05
+     - 1.19
+   * - ff_highrc_1v98_85
+     - 1.020
+     - 1.06
+     - 0.079
+     - 670
+     - 0.194
+     - 60.1
+     - 4.5e-05
+     - 1.17
+
+Nothing failed. Every figure meets its row: the step ratio at most 1.029 and the shortest low pulse
+0.81 ns (fs, 1.62 V, -40 C), the nonlinearity at most 0.350 % (sf, 1.62 V, -40 C, with 75 mV across
+the input pair, against the row's 0.4 %) and now read at ss with low-resistance passives, 1.62 V,
+-40 C (0.066 %, where ring P runs down to 35.1 MHz), the settling error at most 0.453 %
+(ss_lowrc, 1.98 V, 85 C, against 0.5 %), start-up within 71.7 ns at zero differential input, the
+track residual at most 7.7e-5 LSB and the bias pin between 1.07 and 1.19 V with en low. The
+figures other than linearity equal those of the third run, whose circuit and benches they share.
+The nonlinearity at sf, 1.62 V, -40 C has the least margin, an eighth of the row; it has no
+locked corner, so it is listed here and not held by a row.
+
+The whole circuit at tt, 1.74 V, 27 C (the target's second command) met every row of its two
+benches, with the figures of the third run: count span 361.75, highest ring 306.6 MHz, over-range
+87.5 counts and recovery 0.75, intersymbol steps 1.75 counts, windows of 125.66 to 126.03 ns,
+quantization 0.72 counts rms and 1.55 worst, analog power 0.80 mW and a code error of 0.797 LSB.
+
+Track residual over supply (``make sweep-track``)
+-------------------------------------------------
+
+The track bench at ss, -40 C, at seven supplies from 1.62 to 1.98 V, commit 570391a (sampler from its
+schematic), the command of the target given ``-j 5``, 2026-12-21. Every supply meets the row of
+0.25 LSB: the residual is 2.9e-6 to 1.05e-5 LSB (worst at 1.68 V), and the tracking time constant
+1.87 to 2.24 ns.
+
+Enable phase (``make sweep-enable``)
+------------------------------------
+
+The enable_phase bench at the five locked corners with en raised 1, 25, 100 and 175 ns before a
+clock edge, commit 570391a (extracted core, bias block and buffers; schematic sampler and timer
+ring), the command of the target given ``-j 5``, 2026-12-21. The shortest and the longest window of
+every run (40 figures) lie within the row's 123.125 to 126.875 ns: 124.26 ns at the least (ss, 1.62 V, -40 C, 25 ns)
+and 126.53 ns at the most (ff, 1.62 V, -40 C, 25 ns), with M of 217 or 218 at ss, 1.62 V, -40 C,
+228 at ff, 1.62 V, -40 C, 248 at tt and 273 or 274 at 1.98 V, 85 C.
