@@ -1,6 +1,57 @@
 CI wall time and CPU time
 =========================
 
+``.ci/run`` on commit 47a345c, in a clean clone with an empty HOME, alone on a machine with 8 cores
+(AMD EPYC), 2026-12-21, two benches side by side:
+
+- wall time 1903 s (32 min), the sign-off of topvcoq's spec 1795 s of it;
+- CPU time 62.5 min (61 min 51 s of user and 40 s of system time, from the shell's ``times``),
+  within the budget of 200 minutes;
+- 177 tests passed and 2 listed misses; SIGNOFF OPEN for topvcoq, every failing item on the pending
+  list, and SIGNOFF PASS for vco_core. Against the run of 21823e2 only the nonlinearity moved
+  (0.0948 % against 0.0930 % at ff_1v98_85), with the linearity bench's longer levels of 570391a.
+
+This machine ran the same benches far faster than the one of the runs below: the code bench's
+summed run time was 1667 s against 4234 s for 41e58ca. Linearity's share grew from 16.1 to 18.4 %
+with its 1950 ns record (1610 ns before), which on the machine of 41e58ca and 85bcb02 would add
+about 5 CPU-minutes to their 161 and 177, an estimate not measured there. Each bench's share in
+this run, as the summed run times in its run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Summed run time (s)
+     - Share
+   * - code (five corners and six mismatch samples)
+     - 11
+     - 1667
+     - 46.6 %
+   * - conversion
+     - 5
+     - 748
+     - 20.9 %
+   * - linearity (1950 ns)
+     - 5
+     - 658
+     - 18.4 %
+   * - enable_phase
+     - 4
+     - 149
+     - 4.2 %
+   * - settling
+     - 5
+     - 130
+     - 3.6 %
+   * - ring_block, startup, noise, track
+     - 15
+     - 229
+     - 6.4 %
+
+Runs of the session before
+--------------------------
+
 ``.ci/run`` on commit 41e58ca, in a clean clone with an empty HOME, alone on a machine with 8
 cores (AMD EPYC at 2.0 GHz), 2026-12-21:
 
@@ -116,6 +167,10 @@ Earlier runs, a clean clone each:
      - 5384
      - 177
      - results-table tool and documents only; two benches side by side
+   * - 47a345c
+     - 1903
+     - 62.5
+     - linearity levels of 100 ns; a faster machine (above); two benches side by side
 
 doc/design_notes.rst ("Simulation time" and "CI over its CPU budget") gives the accuracy of each
 simulator setting against tighter runs.

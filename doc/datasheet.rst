@@ -121,7 +121,7 @@ Plots
 .. image:: images/linearity.png
 
 Differential frequency against input at 17 dc points and its deviation from the best-fit line
-(bench linearity, five corners, extracted core, bias and buffers, sign-off run of commit 21823e2).
+(bench linearity, five corners, extracted core, bias and buffers, sign-off run of commit 47a345c).
 
 .. image:: images/settling.png
 

@@ -245,7 +245,8 @@ took 164 minutes of CPU and 43 minutes of wall time on 8 cores. The same benches
 of CPU in the clean-clone CI of commit eafb85e, on a slower machine in a later session, where the
 start-up bench at tt took 53 s alone, 59 s beside one other run and 71 s beside three. With at
 most two runs side by side the clean-clone CI of commit 41e58ca took 161 minutes of CPU and 82 of
-wall time on 8 cores (doc/ci_time.rst).
+wall time on 8 cores (doc/ci_time.rst). The linearity levels of 100 ns (below) made its record a
+fifth longer; that CI, on commit 47a345c, ran on a faster machine in 62.5 minutes of CPU.
 
 The start-up bench shows what the shorter wait costs: at ss_1v62_m40 the timer runs 0.44 % fast
 when M is measured (184.51 against 185.31 MHz, extracted core, design-time run), where the 64-cycle
