@@ -10,9 +10,10 @@ LEVELS = 17
 STARTED = 180e-9
 
 # each level is read from SETTLE after its step to GUARD before the next; a step is a sixteenth of
-# the span, and the settling row allows 0.5 % of a full-scale step 20 ns after it, so 25 ns leaves
-# far less than the row's 0.4 %: at tt 25 ns read 0.0779 % against 0.0776 % from 40 ns, and 15 ns
-# 0.0830 % (design-time run on the extracted core, commit 97ff986)
+# the span, and the settling row allows 0.5 % of a full-scale step 20 ns after it, so what is left of
+# a step by 25 ns is far below the row's 0.4 %: the tt run of the 100 ns levels read 0.0818 % from
+# 25 ns and 0.0812 % from 40 ns, and that of the 80 ns levels 0.0779 % from 25 ns, 0.0776 % from
+# 40 ns and 0.0830 % from 15 ns (design-time runs on the extracted core, commit 97ff986)
 SETTLE = 25e-9
 GUARD = 2e-9
 
