@@ -1,6 +1,10 @@
 CI wall time and CPU time
 =========================
 
+``.ci/run`` on commit 25ea1ce (47a345c with a comment of the linearity post reworded), in a clean
+clone with an empty HOME, alone on 8 cores, 2026-12-21: 1811 s of wall time, 59.5 CPU-minutes
+(58 min 51 s user, 37 s system), the same verdicts, and a spec table equal to that of 47a345c.
+
 ``.ci/run`` on commit 47a345c, in a clean clone with an empty HOME, alone on a machine with 8 cores
 (AMD EPYC), 2026-12-21, two benches side by side:
 
@@ -171,6 +175,10 @@ Earlier runs, a clean clone each:
      - 1903
      - 62.5
      - linearity levels of 100 ns; a faster machine (above); two benches side by side
+   * - 25ea1ce
+     - 1811
+     - 59.5
+     - a comment of the linearity post; two benches side by side
 
 doc/design_notes.rst ("Simulation time" and "CI over its CPU budget") gives the accuracy of each
 simulator setting against tighter runs.

@@ -104,8 +104,8 @@ belongs to the logic rework, the logic bench or the model, none of which is buil
      - cosmetic
      - Each bench's CPU time is measured and CI's wall time recorded.
      - doc/cpu_times.rst (``make cpu-times``); the wall and CPU time printed by .ci/run, recorded in
-       doc/ci_time.rst (161 and 177 CPU-minutes on commits 41e58ca and 85bcb02, and 62.5 on
-       47a345c on a faster machine, two benches side by side, against the budget of 200).
+       doc/ci_time.rst (161 and 177 CPU-minutes on commits 41e58ca and 85bcb02, and 62.5 and 59.5
+       on 47a345c and 25ea1ce on a faster machine, two benches side by side, against the budget of 200).
    * - R2-1
      - The sampling instant followed the free-running timer: with track ending on a timer edge,
        a 1 MHz near-full-scale sine was sampled with up to 5.5 ns of jitter (4.4 LSB of error).
